@@ -1,0 +1,44 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build and test targets for the Wadil macro
+# ----------------------------------------------------------------------------
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+SIGNOFF  := signoff/wadil.toml
+
+.PHONY: all logic rtl test signoff clean
+
+all: rtl logic
+
+# ============================================================================
+# Logic
+# ============================================================================
+rtl: build/logic/band_search.vvp
+
+build/logic/band_search.vvp: rtl/band_search.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ $<
+
+logic: build/logic/band_search_cells.sp
+
+build/logic/typical.lib: $(LIBERTY)
+	mkdir -p build/logic
+	cp $< $@
+
+build/logic/band_search.json: rtl/band_search.sv scripts/synth_logic.ys build/logic/typical.lib
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log scripts/synth_logic.ys
+
+build/logic/band_search_cells.sp: build/logic/band_search.json scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py $< $@
+
+# ============================================================================
+# Tests and sign-off
+# ============================================================================
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(SIGNOFF)
+
+clean:
+	rm -rf build

@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# reach.py  Ring band pick, fine reach, Kvco and supply currents
+# ----------------------------------------------------------------------------
+import sys
+import pathlib
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from wadil import spice  # noqa: E402
+
+TARGET_MHZ = 101.65
+RELEASE_NS = 30.0
+SEGMENT_NS = 60.0
+SPAN_SEGMENT_NS = 90.0
+SETTLE_NS = 20.0
+POWERDOWN_NS = (15.0, 29.0)
+BIAS_FINAL_NS = 50.0
+BIAS_BAND = 0.01
+
+# ----------------------------------------------------------------------------
+# Bench body
+# ----------------------------------------------------------------------------
+LOAD_INVERTER = (
+    "xln{k} load{k} {node} 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u\n"
+    "xlp{k} load{k} {node} vload vload sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u\n"
+)
+
+
+def pwl(levels, vdd, segment_ns):
+    """Piecewise-linear source that steps through levels once per segment."""
+    points = []
+    for i, level in enumerate(levels):
+        start = RELEASE_NS + i * segment_ns
+        points.append(f"{0 if i == 0 else start:.3f}n {level * vdd:.4f}")
+        points.append(f"{start + segment_ns - 0.2:.3f}n {level * vdd:.4f}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def body(codes, vctrl_fractions, vdd, segment_ns):
+    lines = ["vring  vring 0 {}".format(vdd), "vload  vload 0 {}".format(vdd)]
+    lines.append(f"vctl   vctl_src 0 {pwl(vctrl_fractions, vdd, segment_ns)}")
+    lines.append("rctl   vctl_src vctrl 10k")
+    lines.append(f"vrun   run_src 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {vdd})")
+    lines.append("rrun   run_src run 500")
+    lines.append("rinj   inj 0 1k")
+    for bit in range(5):
+        levels = [(code >> bit) & 1 for code in codes]
+        lines.append(f"vc{bit}    c{bit}_src 0 {pwl(levels, vdd, segment_ns)}")
+        lines.append(f"rc{bit}    c{bit}_src c{bit} 1k")
+    nodes = " ".join(f"p{k}" for k in range(9))
+    lines.append(f"xring  vctrl run inj c4 c3 c2 c1 c0 {nodes} tap0 tap4 vring 0 ring")
+    text = "\n".join(lines) + "\n"
+    for k in range(9):
+        text += LOAD_INVERTER.format(k=k, node=f"p{k}")
+    for tap in ("tap0", "tap4"):
+        text += LOAD_INVERTER.format(k=tap, node=tap)
+    # Same integration as the whole-circuit bench, so the loop model sees its figures
+    text += ".option method=gear reltol=1e-3\n"
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Simulation and measurement
+# ----------------------------------------------------------------------------
+def simulate(name, codes, vctrl_fractions, vdd, folder, segment_ns=SEGMENT_NS):
+    segments = max(len(codes), len(vctrl_fractions))
+    codes = list(codes) + [codes[-1]] * (segments - len(codes))
+    vctrl_fractions = list(vctrl_fractions) + [vctrl_fractions[-1]] * (segments - len(vctrl_fractions))
+    stop = RELEASE_NS + segments * segment_ns
+    control = (
+        "save v(p0) i(vring) v(xring.bias) v(xring.fine)\n"
+        f"tran 1n {stop}n 0 100p\n"
+        f"wrdata {name}.txt v(p0) i(vring) v(xring.bias) v(xring.fine)\n"
+    )
+    text = spice.deck(f"Ring reach, {name}", body(codes, vctrl_fractions, vdd, segment_ns), control,
+                      blocks=["ring_cell", "ring_bias"], includes=["spice/ring.sp"])
+    spice.run(text, folder, name)
+    data_path = folder / f"{name}.txt"
+    if not data_path.exists():
+        raise spice.SimulationError(f"{name}: no waveform written")
+    data = np.loadtxt(data_path)
+    if data.ndim != 2 or data.shape[0] < 100:
+        raise spice.SimulationError(f"{name}: waveform too short")
+    time, p0, supply = data[:, 0], data[:, 1], -data[:, 3]
+    bias, fine = data[:, 5], data[:, 7]
+    return time, p0, supply, bias, fine, segments
+
+
+def rising_edges(time, wave, level):
+    index = np.where((wave[:-1] < level) & (wave[1:] >= level))[0]
+    return time[index] + (level - wave[index]) / (wave[index + 1] - wave[index]) * (time[index + 1] - time[index])
+
+
+def segment_figures(time, p0, supply, segments, vdd, name, segment_ns=SEGMENT_NS):
+    """Frequency (MHz) and mean supply current (uA) over whole cycles of each segment."""
+    edges = rising_edges(time, p0, vdd / 2)
+    figures = []
+    for i in range(segments):
+        start = (RELEASE_NS + i * segment_ns + SETTLE_NS) * 1e-9
+        stop = (RELEASE_NS + (i + 1) * segment_ns - 0.5) * 1e-9
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if len(inside) < 3:
+            raise spice.SimulationError(f"{name}: segment {i} has {len(inside)} ring edges, no frequency")
+        window = (time >= inside[0]) & (time <= inside[-1])
+        span = inside[-1] - inside[0]
+        frequency = (len(inside) - 1) / span / 1e6
+        current = np.trapezoid(supply[window], time[window]) / span * 1e6
+        figures.append((frequency, current))
+    return figures
+
+
+def powerdown_current(time, supply):
+    """Mean supply current (uA) while run is low, after the initial settling."""
+    start, stop = (x * 1e-9 for x in POWERDOWN_NS)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 3:
+        raise spice.SimulationError("powerdown: too few points while run is low")
+    return np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0]) * 1e6
+
+
+def settle_time(time, wave, segment_ns, name):
+    """Time (ns) from release until wave stays within BIAS_BAND of its final mean."""
+    release = RELEASE_NS * 1e-9
+    final_window = (time >= release + BIAS_FINAL_NS * 1e-9) & (time <= release + (segment_ns - 0.5) * 1e-9)
+    if np.count_nonzero(final_window) < 10:
+        raise spice.SimulationError(f"settle: {name} has no final window")
+    final = np.mean(wave[final_window])
+    after = (time >= release) & (time <= release + (segment_ns - 0.5) * 1e-9)
+    outside = np.abs(wave[after] - final) > BIAS_BAND * abs(final)
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    settled = time[after][min(last + 1, np.count_nonzero(after) - 1)]
+    return (settled - release) * 1e9
+
+
+def start_check(time, p0, vdd, settled_mhz):
+    """Time from release to the first edge, and the worst early period error."""
+    edges = rising_edges(time, p0, vdd / 2)
+    edges = edges[edges > RELEASE_NS * 1e-9]
+    if len(edges) < 4:
+        raise spice.SimulationError("start: the ring did not start after release")
+    period = 1e-6 / settled_mhz
+    early = np.diff(edges[:4])
+    error = np.max(np.abs(early / period - 1))
+    if error > 0.2:
+        raise spice.SimulationError(f"start: early periods {early * 1e9} ns are not the fundamental")
+    return (edges[0] - RELEASE_NS * 1e-9) * 1e9, error * 100
+
+
+# ----------------------------------------------------------------------------
+# Band pick and reach
+# ----------------------------------------------------------------------------
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    folder = spice.workdir("reach")
+
+    # Code 31 is slowest at the slow corner, so the span run gets longer segments
+    time, p0, supply, bias, fine, segments = simulate("span", [0, 31], [0.5], vdd, folder, SPAN_SEGMENT_NS)
+    (f_code0, _), (f_code31, _) = segment_figures(time, p0, supply, segments, vdd, "span", SPAN_SEGMENT_NS)
+    start_ns, start_error_pct = start_check(time, p0, vdd, f_code0)
+    powerdown_ua = powerdown_current(time, supply)
+    bias_settle_ns = max(settle_time(time, bias, SPAN_SEGMENT_NS, "bias"),
+                         settle_time(time, fine, SPAN_SEGMENT_NS, "fine"))
+
+    # Delay is close to linear in code, so the period is too
+    slope = (1 / f_code31 - 1 / f_code0) / 31
+    guess = int(round((1 / TARGET_MHZ - 1 / f_code0) / slope))
+    guess = min(max(guess, 1), 30)
+
+    measured = {}
+    for _ in range(3):
+        codes = [guess - 1, guess, guess + 1]
+        time, p0, supply, _, _, segments = simulate(f"pick{guess}", codes, [0.5], vdd, folder)
+        for code, (frequency, _) in zip(codes, segment_figures(time, p0, supply, segments, vdd, "pick")):
+            measured[code] = frequency
+        best = min(measured, key=lambda code: abs(measured[code] - TARGET_MHZ))
+        if best == guess or best in (0, 31):
+            break
+        guess = min(max(best, 1), 30)
+    code = best
+    neighbours = [c for c in (code - 1, code, code + 1) if c in measured]
+    steps = [abs(measured[b] / measured[a] - 1) * 100 for a, b in zip(neighbours, neighbours[1:])]
+
+    fractions = [0.25, 0.4, 0.5, 0.6, 0.75]
+    time, p0, supply, _, _, segments = simulate("fine", [code], fractions, vdd, folder)
+    fine = dict(zip(fractions, segment_figures(time, p0, supply, segments, vdd, "fine")))
+    f_mid, current_mid = fine[0.5]
+    kvco = (fine[0.6][0] - fine[0.4][0]) / (0.2 * vdd)
+
+    figures = [
+        ("reach_code", code),
+        ("reach_f_mid_mhz", f_mid),
+        ("reach_down_pct", (fine[0.25][0] / f_mid - 1) * 100),
+        ("reach_up_pct", (fine[0.75][0] / f_mid - 1) * 100),
+        ("kvco_mhz_per_v", kvco),
+        ("coarse_step_max_pct", max(steps)),
+        ("coarse_f_code0_mhz", f_code0),
+        ("coarse_f_code31_mhz", f_code31),
+        ("ring_supply_ua", current_mid),
+        ("ring_powerdown_ua", powerdown_ua),
+        ("bias_settle_ns", bias_settle_ns),
+        ("ring_start_ns", start_ns),
+        ("ring_start_period_error_pct", start_error_pct),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, OSError, ValueError) as error:
+        print(f"reach: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,95 @@
+=========================================
+Wadil 915 MHz OOK transmit macro
+=========================================
+
+1 Description
+=============
+
+Wadil is a duty-cycled 915 MHz OOK transmitter for IHP SG13G2 on sg13_lv
+devices, for supplies of 1.08 to 1.32 V and temperatures of -20 to 85 C. A
+nine-stage current-starved ring runs at 101.65 MHz, five times the 20.33 MHz
+reference, and a narrow injection pulse pulls it into phase once per
+reference cycle. A type-I PLL keeps the ring's free-running frequency on the
+fifth harmonic. Its loop filter is an RC pole followed by a twin-T notch at
+the reference frequency. The nine ring phases are edge-combined into the
+914.85 MHz carrier at an open-drain pad, which drives 50 ohms through an
+off-chip tapped-capacitor match. A band search sets a 5-bit capacitor code in
+every ring cell and keeps it in a powered register through power-down.
+
+2 Ports
+=======
+
+The macro has one supply and the pins in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - ref
+     - input
+     - 20.33 MHz reference from a 50 ohm source
+   * - data
+     - input
+     - OOK data at 3 Mb/s, high turns the carrier on
+   * - pd
+     - input
+     - power-down, high holds every node and keeps the code
+   * - search
+     - input
+     - a rising edge starts the band search
+   * - rst_n
+     - input
+     - power-on reset, sets the code to 16
+   * - rf
+     - output
+     - open-drain carrier output to the off-chip match
+   * - ready
+     - output
+     - high once a search has finished and the carrier has had its wake-up
+       time since the last release
+
+3 Operation
+===========
+
+3.1 Band search
+---------------
+
+A rising edge on search, with pd low, opens the loop and holds vctrl at vpre
+(vdd/2) through a stiff divider. After eight reference cycles of settling the
+search counts ring cycles over 16 reference cycles against the expected 80,
+sets the five code bits by successive approximation and counts the
+neighbour of the result in a sixth window. The nearer of the two is kept. The
+search then parks the ring and divider for two reference cycles and releases
+them through the release flip-flop, exactly as a wake-up does. The whole
+search takes 121 reference cycles (5.95 us). ready rises 64 reference cycles
+(3.15 us) after that release.
+
+3.2 Power-down and wake-up
+--------------------------
+
+With pd high, the closing ring cell has its footer off and a hold device
+pulls its output high, so the nine ring nodes rest at alternating levels with
+no driver fighting a hold. The loop is open, every loop-filter capacitor sits
+at vpre from a 0.15 uA divider, the divider is in reset and the data path is
+gated off. The reference reaches only the release flip-flop and the logic
+clock gate. The first reference edge after pd falls sets the release
+flip-flop, which starts the ring from one edge, frees the divider in its
+fixed start state, enables the injection pulse and closes the loop, all on
+that edge. Data must be held low until the wake-up time has passed.
+
+3.3 Power-down during a search
+------------------------------
+
+pd aborts a search. Trial codes are kept apart from the retained code, which
+is written only when a search completes, so the bank returns to the retained
+code and the next release wakes with it.
+
+4 Characteristics
+=================
+
+CHARACTERISTICS_TABLE

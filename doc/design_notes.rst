@@ -1,0 +1,177 @@
+============
+Design notes
+============
+
+Each note records a failure met while designing, its cause and the fix. Runs
+are named by their bench and corner.
+
+1 Sign-off and benches
+======================
+
+1.1 Transient cost of the PSP models
+------------------------------------
+
+A nine-stage test ring of 27 PSP devices took 117 s for 1 us when the print
+step was 5 ps, because ngspice then holds every step at 5 ps. Matrix load is
+almost all of the time (about 9 us per device and Newton iteration), so the
+cost of a run is the device count times the iterations. The benches now let
+the step float under a stated maximum step, and save only the nodes that they
+measure.
+
+1.2 No operating point at the slow corner
+-----------------------------------------
+
+The transmit bench stopped at the slow corner with "Transient op failed,
+timestep too small" (transmit, slow), both with pd low and with pd high at
+time zero, and with the logic replaced by DC sources. Removing either the
+combiner or the divider let the operating point converge, so no single block
+is at fault, and gmin and rshunt did not help. The bench now powers the macro
+up as a chip does, with the supply ramped over 20 ns from zero (uic) and pd
+high, and every node settles on its own before the first release.
+
+2 Glue
+======
+
+2.1 Reference activity in power-down
+------------------------------------
+
+The glue alone drew 1.4 uA in power-down at tt with the reference running
+(glue block test), against a 2 uA row for the whole macro at the fast corner.
+The reference buffer, the latch clock gate of the logic and the release
+flip-flop switch about 55 fF each reference cycle. The logic clock is now
+gated by a NAND on pd, and the reference path uses the smallest inverters,
+which brought it to 0.94 uA.
+
+2.2 Leakage of the search logic
+-------------------------------
+
+The first power-down run at fast gave 4.63 uA (powerdown bench, fast). The
+synthesised band search alone leaks 2.95 uA there (401 kit cells, cell
+netlist held static at fast). The RTL is now split into a search core and a
+band register. The core sits on vdd_core behind a PMOS header that opens in
+power-down, and the register, with pd gating every signal that leaves the
+core, stays on vdd.
+
+2.3 Clock load of the release flip-flop
+---------------------------------------
+
+The kit's flip-flop with reset switched about 20 fF inside on every reference
+edge in power-down (0.5 uA at tt), because its own clock inverters toggle
+whatever its data. The release flip-flop is now a C2MOS master and slave
+clocked from the two nodes of the reference pin buffer. With its data held
+low in power-down no inner node moves, and the glue's power-down current fell
+to 0.52 uA at tt and 0.79 uA at fast (glue block test).
+
+2.4 Injection pulse against the ring edge
+-----------------------------------------
+
+With the divider clocked from cell 0's tap, the block benches put p0's
+falling edge about 4.75 ns after the reference edge at lock, where the
+pulse generator's 2 ns alignment delay misses it. The divider now takes cell
+4's tap, whose load equals every other tap's, and the search counter takes
+cell 0's. That moves p0's falling edge to about 2.5 ns, next to the pulse,
+with no more delay stages.
+
+3 Ring
+======
+
+3.1 Band spread with the fixed starving gate at vdd
+---------------------------------------------------
+
+With the fixed starving device's gate at vdd, the code-16 frequency at slow
+was 0.63 of typical and at fast 1.38 (reach bench, all corners). That 2.2x
+spread is more than a 5-bit bank with 2.8 % steps covers (about 1.86x). The
+fixed gate is now biased near two PMOS gate-source voltages, which holds its
+overdrive nearly constant over process and supply.
+
+3.2 Fine-gate level shift clamping at the slow corner
+-----------------------------------------------------
+
+A PMOS follower in every cell lifted vctrl by about 0.40 V at slow, so above
+0.65 V of vctrl the fine gate clamped near vdd and the up reach was +2.54 %
+(reach bench, slow). The shift was replaced by one shared transconductor with
+an NMOS input for the top of the range and a PMOS input for the bottom. The up
+reach at slow rose to +3.26 %, still short of +4 %, and stays pending.
+
+3.3 Bias branches in power-down
+-------------------------------
+
+The first cut biased each cell on its own with two always-on branches, about
+7 to 11 uA in power-down against the 2 uA row (estimate from the cell's DC
+operating point at fast). The bias moved into one shared block whose branches
+all return through a footer on run. With run low, bias rises to vdd and a
+small PMOS parks the fine gate at vdd, so cells 0 to 7 hold their levels with
+no static current (0.19 uA for the ring at fast, reach bench).
+
+3.4 Slow bias settling after release
+------------------------------------
+
+A weak shared bias stack (0.15u/10u load) driving nine fixed-device gates took
+over 60 ns to settle after run rose, and the first ring periods at fast were
+30 % short. The starving devices were shortened to cut the gate load, and the
+bias diodes run at a few microamps, which settles bias and fine in 9 to 18 ns
+(reach bench, all corners).
+
+3.5 Unstarved delay masking the starving current
+------------------------------------------------
+
+Code 0 ran at 114 MHz at slow and 166 MHz at fast, because the input NMOS and
+the pull-up set much of the delay. The input NMOS was widened from 1.5u to 3u
+and the pull-up from 4u to 6u, so the starving devices dominate again.
+
+4 Divider, pulse generator and loop filter
+==========================================
+
+4.1 Switch pins in the wrong order
+----------------------------------
+
+The first loop-filter switches were written with drain, source and gate in the
+wrong order, so vpre sat at 1.18 V and the filter's response was -67 dB
+(filter AC bench, tt). The pins were put in the kit's order (d g s b).
+
+4.2 Unequal loop switch resistance
+----------------------------------
+
+With both switch devices at 0.3u/0.3u, the PMOS passing a high was about
+10 kohm weaker than the NMOS passing a low. The XOR average at R1's input
+moved by 30 mV, about 4.5 degrees of lock phase. The switch is now NMOS 0.5u
+and PMOS 1u at 0.13u, and the mean at tt is 0.598 V.
+
+4.3 Loop-filter phase lag
+-------------------------
+
+The first C1 of 0.35 pF, with the real load and the rppd parasitics, gave 45
+degrees of lag at 1 MHz at tt, and the null sat at 19.4 MHz. C1 is now 0.25 pF
+and the twin-T capacitors were trimmed by 1 %, which centres the null between
+the wcs and bcs passives (16.4 and 23.7 MHz) and leaves 40 degrees of lag at
+1 MHz at tt and 45 degrees at slow.
+
+4.4 Ripple at twice the reference
+---------------------------------
+
+The 20.33 MHz ripple at vctrl meets 3 mV at every corner (0.8 to 2.5 mV,
+filter transient bench), but the XOR's 40.66 MHz content is not in the
+notch, and about 11 mV of it remains at vctrl. It does not bear on the rows at
++-20.33 and +-101.7 MHz, and it averages out over a reference cycle, so it
+does not move the wake-up figure. It does put sidebands near -35 dBc at
++-40.66 MHz, which the spur model must report once it is built.
+
+5 Combiner and match
+====================
+
+5.1 Branch width for the slow corner
+------------------------------------
+
+Branches of 2.6 um gave -18.05 dBm at slow (combiner block bench), because
+gates driven from vdd carry only about 0.59 of the typical current at 1.08 V
+and -20 C. They are 3.0 um wide now, for -16.9 dBm at slow. The branches then
+take 254 uA at tt, above the 230 uA budget, and the whole macro is still
+inside the 540 uA row.
+
+5.2 Tank tuning against the corners
+-----------------------------------
+
+C1 was first tuned for the slow corner (0.71 pF), and the slow corner with bcs
+passives then fell to -18.2 dBm, because the on-chip capacitance moves by
+10 % between corners and shifts the tank by about 1.3 %. C1 is now 0.73 pF,
+centred at typical, which gives -17.1 dBm there and -16.9 dBm at slow.

@@ -1,0 +1,78 @@
+* ----------------------------------------------------------------------------
+* ring.sp  Nine-stage starved ring with balanced taps
+* ----------------------------------------------------------------------------
+
+.subckt ring vctrl run inj c4 c3 c2 c1 c0 p0 p1 p2 p3 p4 p5 p6 p7 p8 tap0 tap4 vdd vss
+
+* ----------------------------------------------------------------------------
+* Shared bias
+* ----------------------------------------------------------------------------
+xbias   vctrl run bias fine vdd vss ring_bias
+
+* ----------------------------------------------------------------------------
+* Stages
+* ----------------------------------------------------------------------------
+* Cell 8 closes the ring. Its footer and hold device take run, so power-down
+* holds p8 high and the other nodes alternate with no driver fighting a hold.
+x0      p8 p0 tap0 bias fine vdd vdd inj c4 c3 c2 c1 c0 vdd vss ring_cell
+x1      p0 p1 tap1 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x2      p1 p2 tap2 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x3      p2 p3 tap3 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x4      p3 p4 tap4 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x5      p4 p5 tap5 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x6      p5 p6 tap6 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x7      p6 p7 tap7 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x8      p7 p8 tap8 bias fine run run vss c4 c3 c2 c1 c0 vdd vss ring_cell
+
+* ----------------------------------------------------------------------------
+* Tap dummies
+* ----------------------------------------------------------------------------
+* Each unused tap drives an input inverter like the divider and search taps
+xdn1    dummy1 tap1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xdp1    dummy1 tap1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xdn2    dummy2 tap2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xdp2    dummy2 tap2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xdn3    dummy3 tap3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xdp3    dummy3 tap3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xdn5    dummy5 tap5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xdp5    dummy5 tap5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xdn6    dummy6 tap6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xdp6    dummy6 tap6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xdn7    dummy7 tap7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xdp7    dummy7 tap7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xdn8    dummy8 tap8 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xdp8    dummy8 tap8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+xcw_p0  p0   vss cparasitic c=4f
+xcw_p1  p1   vss cparasitic c=4f
+xcw_p2  p2   vss cparasitic c=4f
+xcw_p3  p3   vss cparasitic c=4f
+xcw_p4  p4   vss cparasitic c=4f
+xcw_p5  p5   vss cparasitic c=4f
+xcw_p6  p6   vss cparasitic c=4f
+xcw_p7  p7   vss cparasitic c=4f
+xcw_p8  p8   vss cparasitic c=4f
+xcw_t0  tap0 vss cparasitic c=3f
+xcw_t1  tap1 vss cparasitic c=3f
+xcw_t2  tap2 vss cparasitic c=3f
+xcw_t3  tap3 vss cparasitic c=3f
+xcw_t4  tap4 vss cparasitic c=3f
+xcw_t5  tap5 vss cparasitic c=3f
+xcw_t6  tap6 vss cparasitic c=3f
+xcw_t7  tap7 vss cparasitic c=3f
+xcw_t8  tap8 vss cparasitic c=3f
+* Code and control lines run along all nine cells
+xcw_vc  vctrl vss cparasitic c=10f
+xcw_bi  bias vss  cparasitic c=10f
+xcw_fi  fine vss  cparasitic c=10f
+xcw_c4  c4   vss cparasitic c=10f
+xcw_c3  c3   vss cparasitic c=10f
+xcw_c2  c2   vss cparasitic c=10f
+xcw_c1  c1   vss cparasitic c=10f
+xcw_c0  c0   vss cparasitic c=10f
+xcw_run run  vss cparasitic c=3f
+
+.ends ring

@@ -1,0 +1,43 @@
+* ----------------------------------------------------------------------------
+* ring_cell.sp  Current-starved ring stage with capacitor bank
+* ----------------------------------------------------------------------------
+
+.subckt ring_cell in out tap bias fine en hold_b inj b4 b3 b2 b1 b0 vdd vss
+
+* ----------------------------------------------------------------------------
+* Inverter and starved pull-down
+* ----------------------------------------------------------------------------
+xpu     out   in     vdd   vdd  sg13_lv_pmos w=6u    l=0.13u ng=1 as=1.74p   ad=1.74p   ps=12.58u pd=12.58u $ unstarved edge kept short
+xpd     out   in     mid   vss  sg13_lv_nmos w=3u    l=0.13u ng=1 as=0.87p   ad=0.87p   ps=6.58u  pd=6.58u  $ small drop above the starved pair
+xfixed  mid   bias   foot  vss  sg13_lv_nmos w=0.7u  l=0.5u  ng=1 as=0.203p  ad=0.203p  ps=1.98u  pd=1.98u  $ most of the current, small gate for a fast bias
+xfine   mid   fine   foot  vss  sg13_lv_nmos w=0.5u  l=0.5u  ng=1 as=0.145p  ad=0.145p  ps=1.58u  pd=1.58u  $ five times the fine diode
+xen     foot  en     vss   vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.58p   ad=0.58p   ps=4.58u  pd=4.58u  $ negligible drop at full current
+
+* ----------------------------------------------------------------------------
+* Capacitor bank
+* ----------------------------------------------------------------------------
+* One minimum MIM per LSB. Lengths at 1.14u width keep the binary ratio with
+* the perimeter term included.
+xcb0    out   bank0  cap_cmim w=1.14u l=1.14u
+xcb1    out   bank1  cap_cmim w=1.14u l=2.33u
+xcb2    out   bank2  cap_cmim w=1.14u l=4.711u
+xcb3    out   bank3  cap_cmim w=1.14u l=9.473u
+xcb4    out   bank4  cap_cmim w=1.14u l=18.997u
+xsw0    bank0 b0     vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u  pd=1.18u  $ switch width scales with its capacitor
+xsw1    bank1 b1     vss   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u  pd=1.78u
+xsw2    bank2 b2     vss   vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1 as=0.348p  ad=0.348p  ps=2.98u  pd=2.98u
+xsw3    bank3 b3     vss   vss  sg13_lv_nmos w=2.4u  l=0.13u ng=1 as=0.696p  ad=0.696p  ps=5.38u  pd=5.38u
+xsw4    bank4 b4     vss   vss  sg13_lv_nmos w=4.8u  l=0.13u ng=1 as=1.392p  ad=1.392p  ps=10.18u pd=10.18u
+
+* Fixed load sets the largest bank step
+xcfixed out   vss    cap_cmim w=4.5u l=4.5u
+
+* ----------------------------------------------------------------------------
+* Injection, hold and tap
+* ----------------------------------------------------------------------------
+xinj    out   inj    vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u  pd=1.18u
+xhold   out   hold_b vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u  pd=1.18u
+xtapp   tap   out    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u  pd=1.78u
+xtapn   tap   out    vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u  pd=1.18u
+
+.ends ring_cell
