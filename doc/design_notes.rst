@@ -90,10 +90,26 @@ overdrive nearly constant over process and supply.
 A PMOS follower in every cell lifted vctrl by about 0.40 V at slow, so above
 0.65 V of vctrl the fine gate clamped near vdd and the up reach was +2.54 %
 (reach bench, slow). The shift was replaced by one shared transconductor with
-an NMOS input for the top of the range and a PMOS input for the bottom. The up
-reach at slow rose to +3.26 %, still short of +4 %, and stays pending.
+an NMOS input for the top of the range and a PMOS input for the bottom, and
+the up reach at slow rose to +3.26 %. That was still short, because the
+transconductor's 1u/1u mirror diode dropped 0.69 V at the slow corner and left
+the NMOS input in triode at the top of the range. The mirror is now 2u/0.5u
+and the NMOS input's degeneration 40 um of rhigh instead of 60 um, for +4.64 %
+and -5.37 % at slow (reach bench, slow).
 
-3.3 Bias branches in power-down
+3.3 Kvco spread and loop phase margin
+-------------------------------------
+
+Kvco at the searched code is 32 MHz/V at tt, 21 MHz/V at slow and 53 MHz/V at
+fast (reach bench), against the 14 MHz/V that the loop filter was designed
+for. The spread follows from the reach, which must hold at the slow corner.
+A linear estimate from the filter's component values gives a loop crossing of
+1.7 MHz with 31 degrees of phase margin at tt and 2.7 MHz with 20 degrees at
+fast, against the 45 degrees of the loop-stability row. The fix, a fine
+current that is a fixed fraction of the ring's own bias current, or a lead-lag
+filter, is for the loop-model work that also judges that row.
+
+3.4 Bias branches in power-down
 -------------------------------
 
 The first cut biased each cell on its own with two always-on branches, about
@@ -103,7 +119,7 @@ all return through a footer on run. With run low, bias rises to vdd and a
 small PMOS parks the fine gate at vdd, so cells 0 to 7 hold their levels with
 no static current (0.19 uA for the ring at fast, reach bench).
 
-3.4 Slow bias settling after release
+3.5 Slow bias settling after release
 ------------------------------------
 
 A weak shared bias stack (0.15u/10u load) driving nine fixed-device gates took
@@ -112,7 +128,7 @@ over 60 ns to settle after run rose, and the first ring periods at fast were
 bias diodes run at a few microamps, which settles bias and fine in 9 to 18 ns
 (reach bench, all corners).
 
-3.5 Unstarved delay masking the starving current
+3.6 Unstarved delay masking the starving current
 ------------------------------------------------
 
 Code 0 ran at 114 MHz at slow and 166 MHz at fast, because the input NMOS and
