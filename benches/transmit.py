@@ -26,15 +26,18 @@ RESET_END     = 100e-9
 FIRST_RELEASE = 200e-9
 SEARCH_START  = 300e-9
 SEARCH_WIDTH  = 100e-9
-PD_START      = 6.6e-6     # the search ends near 6.3 us at every corner
-PD_END        = 7.1e-6
+PD_START      = 6.45e-6    # the search parks the ring at 6.21 us at every corner
+PD_END        = 6.75e-6
 DATA_START    = PD_END + 3.5e-6
 STOP          = DATA_START + len(PATTERN) * BIT_TIME + 20e-9
 
-# Step control. Gear at reltol 1e-3 with a 100 ps step limit keeps the ring
-# period averaged over five cycles within 0.5 ps of a 5 ps-step run, with 11
-# points a carrier period at least.
-MAX_STEP      = 100e-12
+# Step control, set by run time: one corner takes over 90 minutes on one core
+# at a 100 ps step limit. Gear at reltol 1e-3 with a 150 ps limit reads the
+# output power 0.7 dB low against a 20 ps, reltol 1e-4 run of the combiner
+# block bench, and reltol 3e-3 reads it 2.9 dB low, so reltol stays at 1e-3.
+# The ring period averaged over five cycles then scatters by 0.6 ps, against
+# the 4.9 ps of the wake-up band.
+MAX_STEP      = 150e-12
 
 PIN_EDGE      = 200e-12
 
