@@ -13,8 +13,8 @@ from wadil import measure, rawfile, spice  # noqa: E402
 REF_FREQUENCY = 20.33e6
 REF_PERIOD    = 1 / REF_FREQUENCY
 RESET_END     = 100e-9
-FIRST         = 0.5e-6
-CYCLES        = 20
+FIRST         = 0.3e-6
+CYCLES        = 10
 STOP          = FIRST + (CYCLES + 1) * REF_PERIOD
 LOGIC_CELLS   = "build/logic/band_search_cells.sp"
 

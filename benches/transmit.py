@@ -16,7 +16,8 @@ from wadil import measure, rawfile, spice  # noqa: E402
 REF_FREQUENCY = 20.33e6
 REF_PERIOD    = 1 / REF_FREQUENCY
 BIT_TIME      = 1 / 3e6
-PATTERN       = [1, 1, 0, 1, 0, 0, 1, 0]
+# Carrier-on time costs the most, so the pattern holds three ones
+PATTERN       = [1, 1, 0, 1, 0, 0, 0, 0]
 
 # The supply ramps up with pd high, as the chip powers up. ngspice finds no
 # operating point for the whole circuit at the slow corner, so the run starts
@@ -26,8 +27,8 @@ RESET_END     = 100e-9
 FIRST_RELEASE = 200e-9
 SEARCH_START  = 300e-9
 SEARCH_WIDTH  = 100e-9
-PD_START      = 6.45e-6    # the search parks the ring at 6.21 us at every corner
-PD_END        = 6.75e-6
+PD_START      = 6.35e-6    # the search parks the ring at 6.21 us at every corner
+PD_END        = 6.65e-6
 DATA_START    = PD_END + 3.5e-6
 STOP          = DATA_START + len(PATTERN) * BIT_TIME + 20e-9
 

@@ -92,4 +92,43 @@ code and the next release wakes with it.
 4 Characteristics
 =================
 
-CHARACTERISTICS_TABLE
+The figures below are from the schematic with estimated wire loads, run by
+the benches named beside them in the sign-off run of 2026-12-21. No block is
+drawn yet, and the loop and spur model is not built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+     - Source
+   * - Power-down current
+     - ff, 1.32 V, 85 C, reference running, data high
+     - 1.406 uA
+     - at most 2 uA
+     - powerdown bench
+   * - Fine reach, vctrl 0.25 to 0.75 vdd
+     - tt, slow, fast at the searched code
+     - -8.38 / +8.84 %, -5.37 / +4.64 %, -12.01 / +17.77 %
+     - +-4 % or more
+     - reach bench
+   * - Kvco
+     - tt, slow, fast
+     - 32.1, 21.1, 53.1 MHz/V
+     -
+     - reach bench
+   * - Ring power-down current
+     - fast
+     - 0.19 uA
+     -
+     - reach bench
+   * - Combiner output power into 50 ohms
+     - tt, slow, fast, ideal nine-phase drive
+     - -12.04, -16.93, -10.65 dBm
+     - at least -18 dBm
+     - combiner block bench
+
+The whole-circuit figures (wake-up time, carrier error, output power, supply
+current and OOK bit errors) come from the transmit bench in the sign-off run.

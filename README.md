@@ -23,7 +23,27 @@ carrier within 3 us.
 
 ## 1 Results
 
-RESULTS_TABLE
+The table below gives each figure with its corner, its source and the run
+that made it. All figures are from the schematic with estimated wire loads.
+No block is drawn yet, so no figure comes from an extracted layout, and the
+loop and spur model is not built, so no figure comes from the model. Rows
+that are not met or not built stand in `signoff/pending`.
+
+| Figure | Limit | tt | slow | fast | Source | Run |
+|---|---|---|---|---|---|---|
+| Power-down current (uA) | at most 2, fast | | | 1.406 | schematic | powerdown bench, sign-off run of 2026-12-21 |
+| Fine reach down (%) | at most -4 | -8.38 | -5.37 | -12.01 | schematic | reach bench, sign-off run of 2026-12-21 |
+| Fine reach up (%) | at least +4 | +8.84 | +4.64 | +17.77 | schematic | reach bench, sign-off run of 2026-12-21 |
+| Searched code | | 14 | 4 | 16 | schematic | reach bench, sign-off run of 2026-12-21 |
+| Kvco (MHz/V) | | 32.1 | 21.1 | 53.1 | schematic | reach bench, sign-off run of 2026-12-21 |
+| Combiner output power (dBm) | | -12.04 | -16.93 | -10.65 | schematic | combiner block bench, ideal nine-phase drive |
+| Wake-up, carrier error, output power, supply current, bit errors | see `signoff/wadil.limits.toml` | | | | schematic | transmit bench; the whole-circuit runs of the final design were still running when this table was written, so their figures come from the sign-off run in CI |
+| Reference and ring-rate spurs, phase margin, model agreement | see `signoff/wadil.limits.toml` | | | | model | not built, listed in `signoff/pending` |
+
+One whole-circuit transmit run takes about 100 minutes on one core at every
+corner, against the 25 minutes asked of it (gear at reltol 1e-3 with a
+150 ps step limit). The carrier-on bits cost the most, at about 100 s of CPU
+for each 100 ns.
 
 ## 2 Set up and run
 
