@@ -29,6 +29,22 @@ is at fault, and gmin and rshunt did not help. The bench now powers the macro
 up as a chip does, with the supply ramped over 20 ns from zero (uic) and pd
 high, and every node settles on its own before the first release.
 
+1.3 Whole-circuit run time
+--------------------------
+
+The first transmit runs at a 100 ps step limit had not finished after 95
+minutes of CPU at tt and fast (transmit, tt and fast), against the 25 minutes
+asked of the bench. A profile of 100 ns of the whole circuit gives about 30 s
+with the ring running and the carrier off, and about 100 s with the carrier
+on, where the combiner's edges hold the step near 28 ps. Looser tolerances
+were tried on the combiner block bench: reltol 2e-3 read the output power
+1.9 dB low and reltol 3e-3 2.9 dB low against a 20 ps, reltol 1e-4 run, and
+trapezoidal integration, though accurate, doubled the carrier-on cost. The
+bench now runs gear at reltol 1e-3 with a 150 ps limit, carries three ones in
+its pattern and starts power-down just after the search. It still takes
+about 100 minutes a corner, and the shortfall stays on the pending list. The
+next step is fewer devices in the carrier path and in the static blocks.
+
 2 Glue
 ======
 
