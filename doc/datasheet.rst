@@ -131,4 +131,5 @@ drawn yet, and the loop and spur model is not built.
      - combiner block bench
 
 The whole-circuit figures (wake-up time, carrier error, output power, supply
-current and OOK bit errors) come from the transmit bench in the sign-off run.
+current and OOK bit errors) are not measured yet. One run of the transmit
+bench needs more than the 90 minutes its time limit allows.

@@ -41,8 +41,10 @@ were tried on the combiner block bench: reltol 2e-3 read the output power
 1.9 dB low and reltol 3e-3 2.9 dB low against a 20 ps, reltol 1e-4 run, and
 trapezoidal integration, though accurate, doubled the carrier-on cost. The
 bench now runs gear at reltol 1e-3 with a 150 ps limit, carries three ones in
-its pattern and starts power-down just after the search. It still takes
-about 100 minutes a corner, and the shortfall stays on the pending list. The
+its pattern and starts power-down just after the search. It still needs more
+than 90 minutes a corner (6.9 us of the bench with no search had not finished
+after 80 minutes at tt), so its time limit stops it and its rows stay on the
+pending list, not measured. The
 next step is fewer devices in the carrier path and in the static blocks.
 
 2 Glue

@@ -37,13 +37,14 @@ that are not met or not built stand in `signoff/pending`.
 | Searched code | | 14 | 4 | 16 | schematic | reach bench, sign-off run of 2026-12-21 |
 | Kvco (MHz/V) | | 32.1 | 21.1 | 53.1 | schematic | reach bench, sign-off run of 2026-12-21 |
 | Combiner output power (dBm) | | -12.04 | -16.93 | -10.65 | schematic | combiner block bench, ideal nine-phase drive |
-| Wake-up, carrier error, output power, supply current, bit errors | see `signoff/wadil.limits.toml` | | | | schematic | transmit bench; the whole-circuit runs of the final design were still running when this table was written, so their figures come from the sign-off run in CI |
+| Wake-up, carrier error, output power, supply current, bit errors | see `signoff/wadil.limits.toml` | | | | schematic | transmit bench, not measured: one run needs more than the 90 minutes its time limit allows, so these rows stand in `signoff/pending` |
 | Reference and ring-rate spurs, phase margin, model agreement | see `signoff/wadil.limits.toml` | | | | model | not built, listed in `signoff/pending` |
 
-One whole-circuit transmit run takes about 100 minutes on one core at every
-corner, against the 25 minutes asked of it (gear at reltol 1e-3 with a
-150 ps step limit). The carrier-on bits cost the most, at about 100 s of CPU
-for each 100 ns.
+One whole-circuit transmit run needs more than 90 minutes on one core at
+every corner, against the 25 minutes asked of it (gear at reltol 1e-3 with a
+150 ps step limit). A run of 6.9 us of the bench with no search had not
+finished after 80 minutes at tt. The carrier-on bits cost the most, at about
+100 s of CPU for each 100 ns.
 
 ## 2 Set up and run
 
