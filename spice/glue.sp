@@ -88,11 +88,10 @@ xden      den     den_n             vdd vss sg13g2_inv_1
 xlclk_n   lclk_n  refb pd_n         vdd vss sg13g2_nand2_1
 xlclk     lclk    lclk_n            vdd vss sg13g2_inv_1
 
-* the ring count clock is gated by a latch, because a runt would be counted
-
 * the search tap sees the same input inverter as every other ring tap
 xtap_p    tap_b   tap_search vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xtap_n    tap_b   tap_search vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* the ring count clock is gated by a latch, because a runt would be counted
 xring_clk ring_clk tap_b window_l  vdd vss sg13g2_lgcp_1
 
 * ============================================================================
