@@ -32,12 +32,12 @@ PD_END        = 6.65e-6
 DATA_START    = PD_END + 3.5e-6
 STOP          = DATA_START + len(PATTERN) * BIT_TIME + 20e-9
 
-# Step control, set by run time: one corner takes over 90 minutes on one core
-# at a 100 ps step limit. Gear at reltol 1e-3 with a 150 ps limit reads the
-# output power 0.7 dB low against a 20 ps, reltol 1e-4 run of the combiner
-# block bench, and reltol 3e-3 reads it 2.9 dB low, so reltol stays at 1e-3.
-# The ring period averaged over five cycles then scatters by 0.6 ps, against
-# the 4.9 ps of the wake-up band.
+# Step control. Gear at reltol 1e-3 with a 150 ps limit reads the output
+# power 0.7 dB low against a 20 ps, reltol 1e-4 run of the combiner block
+# bench, and reltol 3e-3 reads it 2.9 dB low, so reltol stays at 1e-3. The
+# ring period averaged over five cycles then scatters by 0.6 ps, against the
+# 4.9 ps of the wake-up band. A 200 ps limit scatters it by 2.1 ps and runs no
+# faster. One corner still needs more than 90 minutes on one core.
 MAX_STEP      = 150e-12
 
 PIN_EDGE      = 200e-12
