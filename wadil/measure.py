@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # measure.py  Waveform measurements for the transmit benches
 # ----------------------------------------------------------------------------
+import operator
+
 import numpy as np
 
 
@@ -63,6 +65,14 @@ def _whole_cycles(t, v, t0, t1, minimum=1):
         raise MeasurementError(f"fewer than {minimum} whole cycles in "
                                f"[{t0:g}, {t1:g}]")
     return edges
+
+
+def _midswing_edges(t, v, t0, t1, name):
+    times, values = _window(t, v, t0, t1)
+    high, low = values.max(), values.min()
+    if not high > low:
+        raise MeasurementError(f"{name} does not move in [{t0:g}, {t1:g}]")
+    return crossings(times, values, 0.5 * (high + low))
 
 
 # ----------------------------------------------------------------------------
@@ -129,6 +139,131 @@ def output_power_dbm(t, v_load, t0, t1, r=50):
 def mean_current_ua(t, i, t0, t1):
     t, i = _signal(t, i)
     return _mean(*_window(t, i, t0, t1)) * 1e6
+
+
+# ----------------------------------------------------------------------------
+# Ring and divider
+# ----------------------------------------------------------------------------
+
+def ring_frequency(t, v, t0, t1):
+    t, v = _signal(t, v)
+    edges = _whole_cycles(t, v, t0, t1)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def divide_errors(t, ring_tap, divided, t0, t1, ratio=5):
+    t, ring_tap = _signal(t, ring_tap)
+    t, divided = _signal(t, divided)
+    ring_edges = _midswing_edges(t, ring_tap, t0, t1, "ring tap")
+    divider_edges = _midswing_edges(t, divided, t0, t1, "divider output")
+    if divider_edges.size < 2:
+        raise MeasurementError(f"no whole divider period in [{t0:g}, {t1:g}]")
+
+    # ring edges in each divider period, counted from one rising edge to the next
+    counts = np.diff(np.searchsorted(ring_edges, divider_edges))
+    return int(np.count_nonzero(counts != ratio))
+
+
+# ----------------------------------------------------------------------------
+# Sidebands
+# ----------------------------------------------------------------------------
+
+BLACKMAN_HARRIS       = (0.35875, 0.48829, 0.14128, 0.01168)
+RESOLUTION_BINS       = 5
+GRID_POINTS_PER_CYCLE = 4
+
+
+def carrier_sidebands_dbc(t, v, t0, t1, offsets):
+    t, v = _signal(t, v)
+    try:
+        offsets = np.atleast_1d(np.asarray(offsets, dtype=float))
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"offsets are not numbers ({error})") from error
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise MeasurementError(f"offsets must be a list of finite numbers, not {offsets!r}")
+    if np.any(offsets <= 0):
+        raise MeasurementError("offsets must be positive (both sides are read)")
+
+    # The window length sets the resolution. A 667 ns window gives 1.5 MHz
+    # bins, and the Blackman-Harris main lobe spans four bins each side, so an
+    # offset nearer than five bins would read the carrier's own lobe.
+    duration = t1 - t0
+    if np.any(offsets * duration < RESOLUTION_BINS):
+        raise MeasurementError(f"a {duration:g} s window cannot resolve an offset of "
+                               f"{offsets.min():g} Hz")
+    carrier = ring_frequency(t, v, t0, t1)
+    lowest = carrier - offsets.max()
+    if not lowest * duration >= RESOLUTION_BINS:
+        raise MeasurementError(f"offset {offsets.max():g} Hz reaches below zero from "
+                               f"a {carrier:g} Hz carrier")
+
+    # uniform grid at the record's own step
+    times, values = _window(t, v, t0, t1)
+    step = np.median(np.diff(times))
+    highest = carrier + offsets.max()
+    if step * highest * GRID_POINTS_PER_CYCLE > 1:
+        raise MeasurementError(f"record step {step:g} s is too coarse for {highest:g} Hz")
+    grid = np.linspace(t0, t1, int(np.ceil(duration / step)) + 1)
+    samples = np.interp(grid, times, values)
+    samples -= samples.mean()
+
+    # Blackman-Harris, sidelobes 92 dB down
+    angle = 2 * np.pi * np.arange(grid.size) / (grid.size - 1)
+    a0, a1, a2, a3 = BLACKMAN_HARRIS
+    weighted = samples * (a0 - a1 * np.cos(angle) + a2 * np.cos(2 * angle) - a3 * np.cos(3 * angle))
+
+    def amplitude(frequency):
+        return np.abs(np.sum(weighted * np.exp(-2j * np.pi * frequency * (grid - t0))))
+
+    reference = amplitude(carrier)
+    if not reference > 0:
+        raise MeasurementError("no carrier in the window")
+    return [(float(20 * np.log10(reference / amplitude(carrier - offset))),
+             float(20 * np.log10(reference / amplitude(carrier + offset))))
+            for offset in offsets]
+
+
+def worse_side_dbc(sides):
+    try:
+        below, above = (float(level) for level in sides)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"expected a pair of sideband levels, not {sides!r}") from error
+    if np.isnan(below) or np.isnan(above):
+        raise MeasurementError(f"sideband levels are not numbers ({below}, {above})")
+    return min(below, above)
+
+
+# ----------------------------------------------------------------------------
+# Levels
+# ----------------------------------------------------------------------------
+
+def trough(t, v, t0, t1):
+    t, v = _signal(t, v)
+    return float(_window(t, v, t0, t1)[1].min())
+
+
+def peak(t, v, t0, t1):
+    t, v = _signal(t, v)
+    return float(_window(t, v, t0, t1)[1].max())
+
+
+# ----------------------------------------------------------------------------
+# Band search
+# ----------------------------------------------------------------------------
+
+def nearest_count_code(counts, target=80):
+    if not counts:
+        raise MeasurementError("no ring counts to pick from")
+    try:
+        checked = {operator.index(code): operator.index(count) for code, count in counts.items()}
+    except (AttributeError, TypeError) as error:
+        raise MeasurementError(f"codes and counts must be integers ({error})") from error
+    for code, count in checked.items():
+        if not 0 <= code <= 31 or count < 0:
+            raise MeasurementError(f"code {code} with count {count} is out of range")
+
+    # at a tie the lower code, the faster ring, is kept as the search does
+    return min(sorted(checked), key=lambda code: abs(checked[code] - target))
 
 
 # ----------------------------------------------------------------------------
