@@ -8,9 +8,10 @@ import pathlib
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from wadil import spice  # noqa: E402
+from wadil import measure, spice  # noqa: E402
 
 TARGET_MHZ = 101.65
+TARGET_COUNT = 80
 RELEASE_NS = 30.0
 SEGMENT_NS = 60.0
 SPAN_SEGMENT_NS = 90.0
@@ -50,7 +51,10 @@ def body(codes, vctrl_fractions, vdd, segment_ns):
         lines.append(f"vc{bit}    c{bit}_src 0 {pwl(levels, vdd, segment_ns)}")
         lines.append(f"rc{bit}    c{bit}_src c{bit} 1k")
     nodes = " ".join(f"p{k}" for k in range(9))
-    lines.append(f"xring  vctrl run inj c4 c3 c2 c1 c0 {nodes} tap0 tap4 vring 0 ring")
+    lines.append(f"vpre   vpre_src 0 {0.5 * vdd:.4f}")
+    lines.append("rpre   vpre_src vpre 100k")
+    lines.append("xbias  vctrl vpre run nbias pbias fine vring 0 ring_bias")
+    lines.append(f"xring  nbias pbias fine run inj c4 c3 c2 c1 c0 {nodes} tap0 tap4 vring 0 ring")
     text = "\n".join(lines) + "\n"
     for k in range(9):
         text += LOAD_INVERTER.format(k=k, node=f"p{k}")
@@ -70,9 +74,9 @@ def simulate(name, codes, vctrl_fractions, vdd, folder, segment_ns=SEGMENT_NS):
     vctrl_fractions = list(vctrl_fractions) + [vctrl_fractions[-1]] * (segments - len(vctrl_fractions))
     stop = RELEASE_NS + segments * segment_ns
     control = (
-        "save v(p0) i(vring) v(xring.bias) v(xring.fine)\n"
+        "save v(p0) i(vring) v(nbias) v(fine) v(p1)\n"
         f"tran 1n {stop}n 0 100p\n"
-        f"wrdata {name}.txt v(p0) i(vring) v(xring.bias) v(xring.fine)\n"
+        f"wrdata {name}.txt v(p0) i(vring) v(nbias) v(fine) v(p1)\n"
     )
     text = spice.deck(f"Ring reach, {name}", body(codes, vctrl_fractions, vdd, segment_ns), control,
                       blocks=["ring_cell", "ring_bias"], includes=["spice/ring.sp"])
@@ -84,8 +88,8 @@ def simulate(name, codes, vctrl_fractions, vdd, folder, segment_ns=SEGMENT_NS):
     if data.ndim != 2 or data.shape[0] < 100:
         raise spice.SimulationError(f"{name}: waveform too short")
     time, p0, supply = data[:, 0], data[:, 1], -data[:, 3]
-    bias, fine = data[:, 5], data[:, 7]
-    return time, p0, supply, bias, fine, segments
+    bias, fine, p1 = data[:, 5], data[:, 7], data[:, 9]
+    return time, p0, supply, bias, fine, segments, p1
 
 
 def rising_edges(time, wave, level):
@@ -136,6 +140,24 @@ def settle_time(time, wave, segment_ns, name):
     return (settled - release) * 1e9
 
 
+def edge_delays(time, p0, p1, vdd, segment):
+    """Cell 1's falling and rising delays (ps) at mid-supply, over one segment."""
+    start = (RELEASE_NS + segment * SEGMENT_NS + SETTLE_NS) * 1e-9
+    stop = (RELEASE_NS + (segment + 1) * SEGMENT_NS - 0.5) * 1e-9
+    falls, rises = [], []
+    for edge in rising_edges(time, p0, vdd / 2):
+        if start <= edge <= stop:
+            after = rising_edges(time, -p1, -vdd / 2)
+            falls += [after[after > edge][0] - edge] if np.any(after > edge) else []
+    for edge in rising_edges(time, -p0, -vdd / 2):
+        if start <= edge <= stop:
+            after = rising_edges(time, p1, vdd / 2)
+            rises += [after[after > edge][0] - edge] if np.any(after > edge) else []
+    if len(falls) < 3 or len(rises) < 3:
+        raise spice.SimulationError("delays: too few edges in the mid segment")
+    return np.mean(falls) * 1e12, np.mean(rises) * 1e12
+
+
 def start_check(time, p0, vdd, settled_mhz):
     """Time from release to the first edge, and the worst early period error."""
     edges = rising_edges(time, p0, vdd / 2)
@@ -153,43 +175,59 @@ def start_check(time, p0, vdd, settled_mhz):
 # ----------------------------------------------------------------------------
 # Band pick and reach
 # ----------------------------------------------------------------------------
+def search_count(frequency_mhz):
+    """Ring cycles in the search's 16-reference-cycle window, nearest whole count."""
+    return int(round(TARGET_COUNT * frequency_mhz / TARGET_MHZ))
+
+
+def pick_code(vdd, folder):
+    """The code that the band search keeps, from ring runs at vctrl = vpre.
+
+    The span run gives a first guess, and the codes around it are run until
+    the pick has both neighbours measured. The pick follows the search's own
+    rule: the count nearest 80, and at a tie the lower (faster) code.
+    """
+    time, p0, supply, bias, fine, segments, _ = simulate("span", [0, 31], [0.5], vdd, folder, SPAN_SEGMENT_NS)
+    (f_code0, _), (f_code31, _) = segment_figures(time, p0, supply, segments, vdd, "span", SPAN_SEGMENT_NS)
+    span = dict(time=time, p0=p0, supply=supply, bias=bias, fine=fine, f_code0=f_code0, f_code31=f_code31)
+
+    # Delay is close to linear in code, so the period is too
+    slope = (1 / f_code31 - 1 / f_code0) / 31
+    guess = int(round((1 / TARGET_MHZ - 1 / f_code0) / slope))
+    measured = {0: f_code0, 31: f_code31}
+    for _ in range(4):
+        codes = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 31 and c not in measured]
+        if codes:
+            time, p0, supply, _, _, segments, _ = simulate(f"pick{guess}", codes, [0.5], vdd, folder)
+            for code, (frequency, _) in zip(codes, segment_figures(time, p0, supply, segments, vdd, "pick")):
+                measured[code] = frequency
+        best = measure.nearest_count_code({code: search_count(f) for code, f in measured.items()},
+                                          TARGET_COUNT)
+        if all(c in measured for c in (best - 1, best + 1) if 0 <= c <= 31):
+            return best, measured, span
+        guess = best
+    raise spice.SimulationError("band pick: no code with both neighbours measured after four runs")
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
     folder = spice.workdir("reach")
 
-    # Code 31 is slowest at the slow corner, so the span run gets longer segments
-    time, p0, supply, bias, fine, segments = simulate("span", [0, 31], [0.5], vdd, folder, SPAN_SEGMENT_NS)
-    (f_code0, _), (f_code31, _) = segment_figures(time, p0, supply, segments, vdd, "span", SPAN_SEGMENT_NS)
-    start_ns, start_error_pct = start_check(time, p0, vdd, f_code0)
-    powerdown_ua = powerdown_current(time, supply)
-    bias_settle_ns = max(settle_time(time, bias, SPAN_SEGMENT_NS, "bias"),
-                         settle_time(time, fine, SPAN_SEGMENT_NS, "fine"))
-
-    # Delay is close to linear in code, so the period is too
-    slope = (1 / f_code31 - 1 / f_code0) / 31
-    guess = int(round((1 / TARGET_MHZ - 1 / f_code0) / slope))
-    guess = min(max(guess, 1), 30)
-
-    measured = {}
-    for _ in range(3):
-        codes = [guess - 1, guess, guess + 1]
-        time, p0, supply, _, _, segments = simulate(f"pick{guess}", codes, [0.5], vdd, folder)
-        for code, (frequency, _) in zip(codes, segment_figures(time, p0, supply, segments, vdd, "pick")):
-            measured[code] = frequency
-        best = min(measured, key=lambda code: abs(measured[code] - TARGET_MHZ))
-        if best == guess or best in (0, 31):
-            break
-        guess = min(max(best, 1), 30)
-    code = best
+    code, measured, span = pick_code(vdd, folder)
+    start_ns, start_error_pct = start_check(span["time"], span["p0"], vdd, span["f_code0"])
+    powerdown_ua = powerdown_current(span["time"], span["supply"])
+    bias_settle_ns = max(settle_time(span["time"], span["bias"], SPAN_SEGMENT_NS, "bias"),
+                         settle_time(span["time"], span["fine"], SPAN_SEGMENT_NS, "fine"))
     neighbours = [c for c in (code - 1, code, code + 1) if c in measured]
     steps = [abs(measured[b] / measured[a] - 1) * 100 for a, b in zip(neighbours, neighbours[1:])]
 
     fractions = [0.25, 0.4, 0.5, 0.6, 0.75]
-    time, p0, supply, _, _, segments = simulate("fine", [code], fractions, vdd, folder)
+    time, p0, supply, _, _, segments, p1 = simulate("fine", [code], fractions, vdd, folder)
     fine = dict(zip(fractions, segment_figures(time, p0, supply, segments, vdd, "fine")))
     f_mid, current_mid = fine[0.5]
     kvco = (fine[0.6][0] - fine[0.4][0]) / (0.2 * vdd)
+    fall_ps, rise_ps = edge_delays(time, p0, p1, vdd, fractions.index(0.5))
 
     figures = [
         ("reach_code", code),
@@ -197,9 +235,13 @@ def main():
         ("reach_down_pct", (fine[0.25][0] / f_mid - 1) * 100),
         ("reach_up_pct", (fine[0.75][0] / f_mid - 1) * 100),
         ("kvco_mhz_per_v", kvco),
+        ("kvco_pct_per_v", kvco / f_mid * 100),
+        ("fall_delay_ps", fall_ps),
+        ("rise_delay_ps", rise_ps),
+        ("edge_imbalance_pct", (rise_ps / fall_ps - 1) * 100),
         ("coarse_step_max_pct", max(steps)),
-        ("coarse_f_code0_mhz", f_code0),
-        ("coarse_f_code31_mhz", f_code31),
+        ("coarse_f_code0_mhz", span["f_code0"]),
+        ("coarse_f_code31_mhz", span["f_code31"]),
         ("ring_supply_ua", current_mid),
         ("ring_powerdown_ua", powerdown_ua),
         ("bias_settle_ns", bias_settle_ns),
@@ -213,6 +255,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, OSError, ValueError) as error:
+    except (spice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
         print(f"reach: {error}", file=sys.stderr)
         sys.exit(1)

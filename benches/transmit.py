@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# transmit.py  Whole-circuit search, wake-up and OOK run
+# transmit.py  Whole-circuit wake-up and OOK run
 # ----------------------------------------------------------------------------
 import pathlib
 import subprocess
@@ -8,6 +8,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from benches import reach  # noqa: E402
 from wadil import measure, rawfile, spice  # noqa: E402
 
 # ============================================================================
@@ -16,31 +17,35 @@ from wadil import measure, rawfile, spice  # noqa: E402
 REF_FREQUENCY = 20.33e6
 REF_PERIOD    = 1 / REF_FREQUENCY
 BIT_TIME      = 1 / 3e6
-# Carrier-on time costs the most, so the pattern holds three ones
-PATTERN       = [1, 1, 0, 1, 0, 0, 0, 0]
+PATTERN       = [1, 1, 0, 1]
+OFFSETS       = [20.33e6, 40.66e6, 101.65e6]
 
-# The supply ramps up with pd high, as the chip powers up. ngspice finds no
-# operating point for the whole circuit at the slow corner, so the run starts
-# from zero (uic) and the ramp sets every node.
-SUPPLY_RAMP   = 20e-9
-RESET_END     = 100e-9
-FIRST_RELEASE = 200e-9
-SEARCH_START  = 300e-9
-SEARCH_WIDTH  = 100e-9
-PD_START      = 6.35e-6    # the search parks the ring at 6.21 us at every corner
-PD_END        = 6.65e-6
-DATA_START    = PD_END + 3.5e-6
-STOP          = DATA_START + len(PATTERN) * BIT_TIME + 20e-9
-
-# Step control. Gear at reltol 1e-3 with a 150 ps limit reads the output
-# power 0.7 dB low against a 20 ps, reltol 1e-4 run of the combiner block
-# bench, and reltol 3e-3 reads it 2.9 dB low, so reltol stays at 1e-3. The
-# ring period averaged over five cycles then scatters by 0.6 ps, against the
-# 4.9 ps of the wake-up band. A 200 ps limit scatters it by 2.1 ps and runs no
-# faster. One corner still needs more than 90 minutes on one core.
-MAX_STEP      = 150e-12
+RESET_LOW     = 5e-9
+RESET_HIGH    = 50e-9
+RELEASE       = 200e-9
+DATA_START    = RELEASE + 3e-6
+# the last bit is decided over its middle half, so the run ends there
+STOP          = DATA_START + (len(PATTERN) - 0.25) * BIT_TIME + 5e-9
 
 PIN_EDGE      = 200e-12
+VPRE_BAND     = 0.01
+
+# Step control. Gear at reltol 1e-3 with a 20 ps limit holds the ring period
+# averaged over one reference cycle within 0.6 ps and the output power within
+# 0.25 dB of a tight reference, and keeps the TSPC divider from skipping a
+# state (at 150 ps it divided by four).
+MAX_STEP      = 20e-12
+
+# The run starts from an operating point at full supply with pd high and the
+# precharged filter nodes held at vpre by .ic, as a long power-down leaves
+# them. Starting with uic instead left the inner nodes of the rppd and MIM
+# models at 0 V, which emptied the filter to 0.1 V in the first step. rshunt
+# (1 pA/V) lets that operating point converge at the slow corner, where the
+# combiner's source node floats between off devices.
+PRECHARGED    = ["xtop.vctrl", "xtop.vpre", "xtop.xloop.r1in", "xtop.xloop.node1", "xtop.xloop.low"]
+
+SAVED = ["v(load)", "v(rf)", "v(xtop.xcomb.tail)", "i(vsupply)", "v(pd)", "v(xtop.p0)",
+         "v(xtop.tap4)", "v(xtop.div)", "v(xtop.vctrl)", "v(xtop.vpre)"]
 
 
 def pwl(points, vdd, start=0):
@@ -60,27 +65,27 @@ def data_steps():
         if bit != level:
             steps.append((DATA_START + index * BIT_TIME, bit))
             level = bit
-    if level:
-        steps.append((DATA_START + len(PATTERN) * BIT_TIME, 0))
     return steps
 
 
+# ============================================================================
+# Deck
+# ============================================================================
 def body(vdd):
     half = REF_PERIOD / 2
     return f"""
 * ============================================================================
 * Supply and pins
 * ============================================================================
-vsupply vdd 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})
+vsupply vdd 0 {vdd}
 vref    ref_src    0 pulse(0 {vdd} 10n 100p 100p {half - 100e-12:.5e} {REF_PERIOD:.5e})
 rref    ref_src    ref 50
 vdata   data_src   0 {pwl(data_steps(), vdd)}
 rdata   data_src   data 50
-vpd     pd_src     0 {pwl([(FIRST_RELEASE, 0), (PD_START, 1), (PD_END, 0)], vdd, start=1)}
+vpd     pd_src     0 {pwl([(RELEASE, 0)], vdd, start=1)}
 rpd     pd_src     pd 1k
-vsearch search_src 0 {pwl([(SEARCH_START, 1), (SEARCH_START + SEARCH_WIDTH, 0)], vdd)}
-rsearch search_src search 1k
-vrst    rst_src    0 {pwl([(RESET_END, 1)], vdd)}
+vsearch search     0 0
+vrst    rst_src    0 {pwl([(RESET_LOW, 0), (RESET_HIGH, 1)], vdd, start=1)}
 rrst    rst_src    rst_n 1k
 
 * ============================================================================
@@ -90,6 +95,7 @@ xtop vdd 0 ref data pd search rst_n rf ready
 + lclk ring_clk pd_l search_l rst_n_l
 + code_l4 code_l3 code_l2 code_l1 code_l0 ready_l searching_l park_l window_l vdd_core wadil
 xboard rf load vdd 0 board
+.ic {" ".join(f"v({node})={vdd / 2:.4f}" for node in PRECHARGED)}
 
 * ============================================================================
 * Band search RTL through d_cosim
@@ -107,63 +113,95 @@ abridge_out [d_c4 d_c3 d_c2 d_c1 d_c0 d_ready d_searching d_park d_window]
 
 
 def control():
-    saved = " ".join([
-        "v(load)", "i(vsupply)", "v(pd)", "v(xtop.p0)", "v(xtop.vctrl)", "v(xtop.run)",
-        "v(searching_l)", "v(code_l4)", "v(code_l3)", "v(code_l2)", "v(code_l1)", "v(code_l0)",
-    ])
-    return f"""option method=gear reltol=1e-3
-save {saved}
-tran 1n {STOP:.4e} 0 {MAX_STEP:.3e} uic
+    return f"""option method=gear reltol=1e-3 rshunt=1e12
+set xtrtol=7
+save {" ".join(SAVED)}
+tran 1n {STOP:.4e} 0 {MAX_STEP:.3e}
+rusage
 set filetype=binary
 write transmit.raw
 """
 
 
-def search_code(data, time):
-    bits = [data[f"v(code_l{bit})"] for bit in range(4, -1, -1)]
-    index = min(range(len(data["time"])), key=lambda i: abs(data["time"][i] - time))
-    vdd = spice.corner()["vdd"]
-    return sum(1 << (4 - n) for n, wave in enumerate(bits) if wave[index] > vdd / 2)
-
-
+# ============================================================================
+# Measurement
+# ============================================================================
 def main():
     corner = spice.corner()
+    vdd = corner["vdd"]
     folder = spice.workdir("transmit")
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "band_search.vvp"),
-                    str(spice.ROOT / "rtl/band_search.sv")], check=True)
 
-    text = spice.deck("Wadil transmit bench", body(corner["vdd"]), control(),
+    # Band code by the search's rule from a ring pre-run, set as the register's reset code
+    code, _, _ = reach.pick_code(vdd, folder)
+    subprocess.run(["iverilog", "-g2012", f"-Pband_search.RESET_CODE={code}",
+                    "-o", str(folder / "band_search.vvp"), str(spice.ROOT / "rtl/band_search.sv")],
+                   check=True)
+
+    text = spice.deck("Wadil transmit bench", body(vdd), control(),
                       includes=["spice/ring.sp", "spice/wadil.sp", "benches/board.sp"],
                       kit_cells=True)
-    spice.run(text, folder, "transmit")
-    data = rawfile.read(folder / "transmit.raw")
+    log = spice.run(text, folder, "transmit")
+    data = rawfile.read(folder / "transmit.raw", names=SAVED)
     time = data["time"]
 
-    # wake-up, data low
-    release = measure.crossings(time, data["v(pd)"], corner["vdd"] / 2, rising=False)
-    release = release[release > PD_END - 10e-9][0]
+    # Start from the power-down steady state
+    release = measure.crossings(time, data["v(pd)"], vdd / 2, rising=False)[0]
+    at_release = time <= release
+    vctrl = data["v(xtop.vctrl)"][at_release][-1]
+    vpre = data["v(xtop.vpre)"][at_release][-1]
+    if abs(vctrl / vpre - 1) > VPRE_BAND or abs(vpre / (vdd / 2) - 1) > VPRE_BAND:
+        raise measure.MeasurementError(f"vctrl {vctrl:.4f} V and vpre {vpre:.4f} V are not both "
+                                       f"within 1 % of half the supply at release")
+
+    # Wake-up with data low, and the divider's count over the whole run
     awake = time <= DATA_START
     wakeup = measure.wakeup_time(time[awake], data["v(xtop.p0)"][awake], release, REF_PERIOD)
+    divide_errors = measure.divide_errors(time, data["v(xtop.tap4)"], data["v(xtop.div)"],
+                                          release + REF_PERIOD, STOP)
 
-    # carrier over the two leading ones
+    # Carrier over the two leading ones, a 667 ns window
     first = DATA_START + 20e-9
     last = DATA_START + 2 * BIT_TIME - 5e-9
     frequency = measure.carrier_frequency(time, data["v(load)"], first, last, REF_PERIOD)
     error = measure.carrier_error_ppm(frequency, REF_FREQUENCY)
     power = measure.output_power_dbm(time, data["v(load)"], first, last)
     supply = measure.mean_current_ua(time, -data["i(vsupply)"], first, last)
+    sidebands = measure.carrier_sidebands_dbc(time, data["v(load)"], first, last, OFFSETS)
+    trough = measure.trough(time, data["v(rf)"], first, last)
+    cascode = measure.peak(time, data["v(rf)"] - data["v(xtop.xcomb.tail)"], first, last)
 
     # OOK bits from the load envelope
     decided = measure.bit_decisions(time, data["v(load)"], DATA_START, BIT_TIME, len(PATTERN))
     errors = measure.bit_errors(decided, PATTERN)
 
-    print(f"search_code = {search_code(data, PD_START - 50e-9)}")
-    print(f"wakeup_us = {wakeup * 1e6:.4f}")
-    print(f"carrier_error_ppm = {abs(error):.2f}")
-    print(f"pout_dbm = {power:.2f}")
-    print(f"supply_ua = {supply:.1f}")
-    print(f"bit_errors = {errors}")
+    figures = [
+        ("band_code", code),
+        ("vctrl_at_release_v", vctrl),
+        ("wakeup_us", wakeup * 1e6),
+        ("divide_errors", divide_errors),
+        ("carrier_error_ppm", abs(error)),
+        ("pout_dbm", power),
+        ("supply_ua", supply),
+        ("bit_errors", errors),
+        ("ref_sideband_dbc", measure.worse_side_dbc(sidebands[0])),
+        ("double_ref_sideband_dbc", measure.worse_side_dbc(sidebands[1])),
+        ("ring_sideband_dbc", measure.worse_side_dbc(sidebands[2])),
+        ("pad_trough_v", trough),
+        ("cascode_vds_peak_v", cascode),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    cpu = [line for line in log.splitlines() if "Total analysis time" in line]
+    if cpu:
+        print(f"analysis_s = {float(cpu[-1].split('=')[1]):.1f}")
+    if divide_errors:
+        raise measure.MeasurementError(f"the divider missed its count of five in {divide_errors} "
+                                       "reference cycles")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, rawfile.RawFileError, OSError) as error:
+        print(f"transmit: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -153,6 +153,58 @@ Code 0 ran at 114 MHz at slow and 166 MHz at fast, because the input NMOS and
 the pull-up set much of the delay. The input NMOS was widened from 1.5u to 3u
 and the pull-up from 4u to 6u, so the starving devices dominate again.
 
+3.7 Combiner window set by the unstarved edge
+---------------------------------------------
+
+With only the pull-down starved, each combiner branch conducted for the short
+unstarved rising delay (185 ps at tt), and the locked whole circuit gave
+-20.8, -28.7 and -49.9 dBm at tt, slow and fast. Every cell now has a PMOS
+starving device whose gate comes from a replica in ring_bias, where a
+sixteenth of one cell's fixed and fine devices sinks from a PMOS diode, so the
+rising edge carries the same current as the falling one. A PMOS starving
+length of 0.25 um left the edges 10.7 % apart at fast, because channel-length
+modulation let the cell's device run above its diode. At 0.4 um and a ratio
+of 15.3 to the diode the rising delay is within +1.6, +4.8 and -8.0 % of the
+falling delay at tt, slow and fast (reach bench).
+
+3.8 Replica drawing current in power-down
+-----------------------------------------
+
+The first replica pulled pbias to vss in power-down, as the ring must keep
+every node driven there, but the replica's NMOS devices have their gates at
+vdd in power-down and joined pbias to the bias footer node. Every bias branch
+then conducted, 9.8 to 14.2 uA (reach bench, all corners). The replica's
+drain now opens on run (xrcut), and the diode's own supply opens with it
+(xrsw), which gives 0.23 uA for the ring at fast.
+
+3.9 Fine current and band spread
+--------------------------------
+
+The complementary fine transconductor's current at vpre depended on the
+corner through both input devices' gate-source voltages. With the both-edge
+starving it pushed the fast corner's code to 29 and left the slow corner at
+98.3 MHz with code 0, below the target, and Kvco was 11.7, 21.8 and
+27.3 %/V at slow, tt and fast (reach bench). The fine current now comes from
+a pair that compares vctrl with vpre and steers a tail current that is a
+fixed share of the fixed starving current. At vpre the fine current is the
+same share at every corner, and the slope follows only the pair, which runs
+in weak inversion because vpre leaves about 0.16 V under it at the slow
+corner. Kvco is 33.3, 34.7 and 38.0 %/V at slow, tt and fast, within a factor
+of 1.14, and the searched codes are 1, 16 and 25 (reach bench).
+
+The slow corner sits at code 1, because the fast-to-slow spread of the
+starving current (about 1.6 in frequency at code 0, with ss and wcs against
+ff and bcs) nearly fills the bank's range of about 1.8. A 5-bit bank with
+steps of at most 2.8 % covers no more than 1.87.
+
+3.10 Bias settling with larger starving gates
+---------------------------------------------
+
+The larger starving devices of the both-edge cell doubled the load on nbias,
+and the bias took 35 to 47 ns to settle after release, with the first ring
+periods at fast 20 % short. The nbias load device was widened from 0.3u/4u to
+0.5u/2u, which settles nbias and fine in 10 to 19 ns (reach bench).
+
 4 Divider, pulse generator and loop filter
 ==========================================
 

@@ -139,3 +139,195 @@ as built, and the result is given in the last column.
        code, which is written only when a search completes, and the bank
        returns to the retained code on an abort.
      - Logic bench (pending).
+
+
+3 Findings on the first transistor circuit
+==========================================
+
+The first circuit was reviewed from a whole-circuit run at each corner's
+searched code, block benches of the divider, the injection and the combiner,
+the short benches at all three corners, mutations of the measurement code and
+Icarus runs of the band search. Each finding below names the change that
+closed it and the bench or test that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At a 150 ps step limit the TSPC divider on the ring tap skipped a state
+       and divided by four, and the averaged ring period was off by 14 to
+       41 ps against a 4.9 ps wake-up band.
+     - serious
+     - The transmit bench runs gear at reltol 1e-3 with a 20 ps step limit.
+     - transmit.divide_errors, the divider_count row, which also fails the
+       bench when it is not zero.
+   * - F2
+     - Any XSPICE device cut trtol from 7 to 1, which made the whole circuit
+       three to five times slower.
+     - serious
+     - Every deck with d_cosim sets xtrtol to 7.
+     - The CPU time of each whole-circuit run, printed as analysis_s and
+       recorded in the design notes.
+   * - F3
+     - One whole-circuit run of search, power-down, wake-up and bits needed 60
+       to 75 CPU minutes, so no whole-circuit row was ever measured in CI.
+     - serious
+     - The search and transmit benches are separate runs that go in parallel.
+     - The CI run time, printed at the end of .ci/run.
+   * - F4
+     - With only the pull-down starved, each combiner branch conducted for the
+       short unstarved rising delay, and the locked circuit gave -20.8, -28.7
+       and -49.9 dBm at tt, slow and fast.
+     - serious
+     - The ring is starved on both edges through a PMOS replica, and the
+       branches' peak current comes from a reference current source.
+     - reach.edge_imbalance_pct (ring_edge_balance row) and transmit.pout_dbm
+       at every corner, with the pad trough and cascode stress rows.
+   * - F5
+     - The injection pinned the ring against the type-I loop's static phase
+       and removed about 100 ps each reference cycle, for -23 dBc reference
+       spurs.
+     - serious
+     - The injection moves the ring by at most 10 ps per pulse, with the pulse
+       on the free-running p0 falling edge at vctrl = vpre.
+     - The injection bench's largest step, and transmit.ref_sideband_dbc
+       (reference_sideband row) beside the model's locked row (pending).
+   * - F6
+     - The XOR left 16 mV at 40.66 MHz on vctrl, for -32 dBc sidebands at
+       +-40.66 MHz.
+     - serious
+     - The 40.66 MHz ripple is reported with an aim of 4 mV, reached only
+       where the phase margin allows.
+     - The filter bench and transmit.double_ref_sideband_dbc (reported).
+   * - F7
+     - The power-gated search core made its own reset inside the gated
+       domain, so it woke with a released reset and a random state.
+     - serious
+     - The core's reset is made and held in the always-on domain until one
+       reference cycle after pd falls, and every core output is gated there.
+     - The Icarus reset test in make test, and the power-up run of the glue
+       and cells at every corner (design notes).
+   * - F8
+     - 11 of 37 mutants of the wake-up, carrier and envelope measurements
+       survived the tests.
+     - moderate
+     - Known-answer cases that tell each mutant class apart.
+     - The measurement tests.
+   * - F9
+     - Kvco was 21, 32 and 53 MHz/V at slow, tt and fast, so one filter could
+       not hold its margin at every corner.
+     - moderate
+     - The fine current is steered from a tail that is a fixed share of the
+       fixed starving current, which holds Kvco within a factor of 1.14.
+     - reach.kvco_pct_per_v at every corner, and loop.phase_margin_deg
+       (pending, model).
+   * - F10
+     - ready rose 3.15 us after release, a 20 ns search pulse was dropped with
+       no stated minimum, and outputs stayed unknown with no reset edge.
+     - moderate
+     - ready rises within the wake-up, the minimum search pulse is stated,
+       and every bench drives a real reset edge.
+     - The Icarus reset test, and the search and transmit benches.
+   * - F11
+     - The first injection pulse missed the p0 edge that it was meant to meet,
+       so the loop did the whole pull-in.
+     - moderate
+     - With the weak injection the claim is dropped, and the loop pulls in
+       alone.
+     - transmit.wakeup_us.
+   * - F12
+     - The weak vpre divider charged the filter for microseconds after power-on,
+       and a release 300 ns after power-up found vctrl at 0.11 V.
+     - moderate
+     - The first release follows a search or a stated minimum power-down time,
+       and the transmit bench starts from the power-down steady state.
+     - The transmit bench's own check that vctrl is within 1 % of vpre at
+       release.
+   * - F13
+     - make test failed for a new user without pytest, and the configuration
+       stated reltol 1e-4 while every bench ran 1e-3.
+     - moderate
+     - The README's set-up installs what the tests use, and the configuration
+       states the options that the benches run.
+     - A clean clone with an empty HOME, as CI runs it.
+
+4 Findings on the changed plan
+==============================
+
+The plan's changed sections were reviewed again by reading and hand
+calculation, and the both-edge ring had its own such review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - A 20 ps limit on the injection's step per pulse gives -34.7 dBc from
+       the injection alone, and -32.4 dBc with a -45 dBc ripple term added.
+     - serious
+     - At most 10 ps per pulse at every corner with mismatch.
+     - The injection bench's largest step with five seeds, and
+       spurs.ref_spur_dbc (pending, model).
+   * - R10
+     - With the passives 10 % off, the twin-T's null moves to 16.8 or
+       25.1 MHz, and the XOR's 20.33 MHz term alone gives -39 and -25 dBc.
+     - serious
+     - The divider output has 50 % duty, so the XOR carries no 20.33 MHz term,
+       and the notch takes what remains.
+     - The filter bench's ripple at every corner and
+       transmit.ref_sideband_dbc.
+   * - R11
+     - Inside a 230 uA branch line the slow corner gives -19.1 dBm.
+     - serious
+     - The branch line is 300 uA, and the window is still set by balanced
+       edges.
+     - transmit.pout_dbm at every corner.
+   * - R12
+     - Started from zero supply, the filter needs 5.5 to 7.6 us to charge
+       through the weak vpre divider before a release.
+     - serious
+     - The transmit bench starts at full supply with the filter at vpre, holds
+       power-down for 200 ns and fails unless vctrl is within 1 % of vpre.
+     - The transmit bench's own check.
+   * - R13
+     - If the gated core powers up searching or near the end of its lock
+       count, the loop stays open on a random code or ready rises early.
+     - serious
+     - Reset and isolation in the always-on domain (F7).
+     - The Icarus reset test.
+   * - R14
+     - At a tie the search keeps the faster code, while a nearest-frequency
+       pick takes the other, so the transmit bench would wake from another
+       residual than the product.
+     - moderate
+     - The benches pick the code by the search's count rule, ties included.
+     - search.code_offset (search_code_offset row) and the code-pick tests.
+   * - R15
+     - With the branch gates driven from the supply, the branch current
+       tracks supply and process, and no sizing meets -17.5 dBm at slow with
+       the pad trough above 0.3 V at fast.
+     - serious
+     - The branches' peak current is set by one current source whose gate
+       comes from a replica fed from the ring's fixed bias, and the pad
+       cascode keeps its gate at vdd.
+     - transmit.pout_dbm, transmit.pad_trough_v and
+       transmit.cascode_vds_peak_v at every corner.
+   * - R16
+     - With both edges starved, the PMOS starving gate rises to vdd in
+       power-down and leaves four ring nodes held only by leakage.
+     - serious
+     - An NMOS on run pulls the PMOS starving gate to vss in power-down, with
+       the replica's drain and the diode's supply opened at the same time.
+     - powerdown.supply_ua at fast, and the ring's start in every transmit
+       run.

@@ -1,76 +1,110 @@
 * ----------------------------------------------------------------------------
-* combiner.sp  NAND edge-combining power amplifier
+* combiner.sp  Edge combiner with referenced branch current
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
-* One phase: ring buffer, data NAND and branch gate driver
+* One phase: ring buffer and branch gate driver
 * ----------------------------------------------------------------------------
-* The gate output is the inverted phase while den is high and stays low
-* while den is low.
-.subckt combiner_phase p den gate vdd vss
+.subckt combiner_phase p gate vdd vss
 
 * ring buffer
-xbn  buf  p    vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ the ring's design load
-xbp  buf  p    vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ twice n for a mid-rail threshold
+xbn  buf  p    vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ the load of every other ring tap
+xbp  buf  p    vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xcb  buf  vss  cparasitic c=2f
 
-* data NAND
-xna  nand buf  mid  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ phase input next to the output
-xnb  mid  den  vss  vss  sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ two high, twice the buffer n
-xpa  nand buf  vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ matches the stacked pull-down
-xpb  nand den  vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ static while den is high
-xcn  nand vss  cparasitic c=2f
-
 * gate driver
-xdn  gate nand vss  vss  sg13_lv_nmos w=1.0u l=0.13u as=0.29p  ad=0.29p  ps=2.58u pd=2.58u $ two branch gates and the row wire
-xdp  gate nand vdd  vdd  sg13_lv_pmos w=2.0u l=0.13u as=0.58p  ad=0.58p  ps=4.58u pd=4.58u $ rise matched to fall
+* A strong PMOS raises the driver's threshold, so the gate rises earlier and
+* falls later. That widens every window back toward half the carrier period,
+* which the small buffer on the slow ring edge narrows.
+xdn  gate buf  vss  vss  sg13_lv_nmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u $ two switch gates and the row wire
+xdp  gate buf  vdd  vdd  sg13_lv_pmos w=3.6u l=0.13u as=1.044p ad=1.044p ps=7.78u pd=7.78u
 xcg  gate vss  cparasitic c=8f                                                             $ run along the branch row
 .ends combiner_phase
 
 * ----------------------------------------------------------------------------
 * One branch: two-high switch, on while both gates are high
 * ----------------------------------------------------------------------------
-* The width sets the peak branch current. It is sized for the slow corner,
-* where the current is 0.6 times that at tt and must still give -17 dBm.
-.subckt combiner_branch drain first second vss
-xtop drain second stack vss sg13_lv_nmos w=3.0u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ ends each pulse
-xbot stack first  vss   vss sg13_lv_nmos w=3.0u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ starts each pulse
+* The switches share the headroom under the cascode with the current source,
+* and at the slow corner they are wide so the source stays near saturation.
+.subckt combiner_branch drain first second source vss
+xtop drain second stack  vss sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ ends each pulse
+xbot stack first  source vss sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u $ starts each pulse
 .ends combiner_branch
 
 * ----------------------------------------------------------------------------
 * Combiner
 * ----------------------------------------------------------------------------
-.subckt combiner p0 p1 p2 p3 p4 p5 p6 p7 p8 den rf vdd vss
+.subckt combiner p0 p1 p2 p3 p4 p5 p6 p7 p8 den rf nbias vdd vss
 
 * phases
-xph0 p0 den g0 vdd vss combiner_phase
-xph1 p1 den g1 vdd vss combiner_phase
-xph2 p2 den g2 vdd vss combiner_phase
-xph3 p3 den g3 vdd vss combiner_phase
-xph4 p4 den g4 vdd vss combiner_phase
-xph5 p5 den g5 vdd vss combiner_phase
-xph6 p6 den g6 vdd vss combiner_phase
-xph7 p7 den g7 vdd vss combiner_phase
-xph8 p8 den g8 vdd vss combiner_phase
+xph0 p0 g0 vdd vss combiner_phase
+xph1 p1 g1 vdd vss combiner_phase
+xph2 p2 g2 vdd vss combiner_phase
+xph3 p3 g3 vdd vss combiner_phase
+xph4 p4 g4 vdd vss combiner_phase
+xph5 p5 g5 vdd vss combiner_phase
+xph6 p6 g6 vdd vss combiner_phase
+xph7 p7 g7 vdd vss combiner_phase
+xph8 p8 g8 vdd vss combiner_phase
 
-* branches, k on while phases k and k+1 are both low
-xbr0 tail g0 g1 vss combiner_branch
-xbr1 tail g1 g2 vss combiner_branch
-xbr2 tail g2 g3 vss combiner_branch
-xbr3 tail g3 g4 vss combiner_branch
-xbr4 tail g4 g5 vss combiner_branch
-xbr5 tail g5 g6 vss combiner_branch
-xbr6 tail g6 g7 vss combiner_branch
-xbr7 tail g7 g8 vss combiner_branch
-xbr8 tail g8 g0 vss combiner_branch
+* branches, k on while phases k and k+1 are both high
+xbr0 tail g0 g1 source vss combiner_branch
+xbr1 tail g1 g2 source vss combiner_branch
+xbr2 tail g2 g3 source vss combiner_branch
+xbr3 tail g3 g4 source vss combiner_branch
+xbr4 tail g4 g5 source vss combiner_branch
+xbr5 tail g5 g6 source vss combiner_branch
+xbr6 tail g6 g7 source vss combiner_branch
+xbr7 tail g7 g8 source vss combiner_branch
+xbr8 tail g8 g0 source vss combiner_branch
 
-* pad cascode
+* ----------------------------------------------------------------------------
+* Branch current reference
+* ----------------------------------------------------------------------------
+* nbias sits between 0.96 and 1.01 V at the three corners, so a long device on
+* it carries 8.0, 7.6 and 7.1 uA at tt, slow and fast (operating point of
+* ring_bias and the combiner with one branch held on). In power-down nbias
+* rises to vdd and den is low, which opens the reference branch.
+xref     mirror nbias  refsrc vss sg13_lv_nmos w=0.3u  l=3.6u  as=0.087p  ad=0.087p  ps=1.18u pd=1.18u $ long for little process and temperature spread
+xrefen   refsrc den    vss    vss sg13_lv_nmos w=0.5u  l=0.13u as=0.145p  ad=0.145p  ps=1.58u pd=1.58u
+xmirror  mirror mirror vdd    vdd sg13_lv_pmos w=4u    l=0.5u  as=1.16p   ad=1.16p   ps=8.58u pd=8.58u $ wide, drain headroom for xref at slow
+xcopy    vref   mirror vdd    vdd sg13_lv_pmos w=4u    l=0.5u  as=1.16p   ad=1.16p   ps=8.58u pd=8.58u
+xreplica vref   vref   repmid vss sg13_lv_nmos w=1.06u l=0.2u  as=0.307p  ad=0.307p  ps=2.7u  pd=2.7u  $ a 34th of the current source, stacked like it
+xreplow  repmid vref   vss    vss sg13_lv_nmos w=1.06u l=0.2u  as=0.307p  ad=0.307p  ps=2.7u  pd=2.7u
+
+* The current source's drain falls to vss between pulses, and in triode its
+* gate-drain capacitance kicks vref on every pulse, which raises the mean
+* current. The MIM cuts the kick from 77 to 47 mV peak to peak, and is kept
+* small because the reference current charges it at each den rise, which
+* costs 8 ns of turn-on (combiner block bench with vref saved, tt).
+xhold    vref   vss    cap_cmim w=8.2u l=8.2u
+
+* den low holds the current source off
+xdenbn   den_b  den    vss    vss sg13_lv_nmos w=0.3u  l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+xdenbp   den_b  den    vdd    vdd sg13_lv_pmos w=0.6u  l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+xoff     vref   den_b  vss    vss sg13_lv_nmos w=0.3u  l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
+
+* ----------------------------------------------------------------------------
+* Current source and pad cascode
+* ----------------------------------------------------------------------------
+* The source is two stacked halves rather than one long device. With den low
+* the running ring opens a branch for half of every carrier period, and in
+* power-down p7 and p8 hold one open, so the source holds off the pad with
+* about vdd across it. One 36u/0.4u device leaked 0.48 uA there at fast, the
+* stack 56 nA (combiner block bench, fast, den low).
+xsource  source vref   srcmid vss sg13_lv_nmos w=36u   l=0.2u  ng=9 as=5.8p  ad=4.64p ps=42.9u  pd=34.32u $ wide for a low saturation voltage at slow
+xsrclow  srcmid vref   vss    vss sg13_lv_nmos w=36u   l=0.2u  ng=9 as=5.8p  ad=4.64p ps=42.9u  pd=34.32u
+
 * The gate sits at vdd, so the branches stay below vdd while the pad swings
 * up to about twice vdd.
-xcas rf vdd tail vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u $ twice a branch, small drop at peak current
+xcas     rf     vdd    tail   vss sg13_lv_nmos w=16u   l=0.13u ng=4 as=3.48p ad=2.32p ps=25.74u pd=17.16u $ wide, leaves the tail high at slow
 
-* wire loads
-xwden  den  vss cparasitic c=25f $ nine NAND inputs along the row
-xwtail tail vss cparasitic c=30f $ nine branch drains
-xwrf   rf   vss cparasitic c=30f $ wide run to the pad
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+xwden    den    vss cparasitic c=10f $ from the glue
+xwnbias  nbias  vss cparasitic c=10f $ from the ring bias
+xwtail   tail   vss cparasitic c=30f $ nine branch drains
+xwsource source vss cparasitic c=30f $ nine branch sources
+xwrf     rf     vss cparasitic c=30f $ wide run to the pad
 .ends combiner

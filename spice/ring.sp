@@ -2,27 +2,23 @@
 * ring.sp  Nine-stage starved ring with balanced taps
 * ----------------------------------------------------------------------------
 
-.subckt ring vctrl run inj c4 c3 c2 c1 c0 p0 p1 p2 p3 p4 p5 p6 p7 p8 tap0 tap4 vdd vss
-
-* ----------------------------------------------------------------------------
-* Shared bias
-* ----------------------------------------------------------------------------
-xbias   vctrl run bias fine vdd vss ring_bias
+* ring ready
+.subckt ring nbias pbias fine run inj c4 c3 c2 c1 c0 p0 p1 p2 p3 p4 p5 p6 p7 p8 tap0 tap4 vdd vss
 
 * ----------------------------------------------------------------------------
 * Stages
 * ----------------------------------------------------------------------------
 * Cell 8 closes the ring. Its footer and hold device take run, so power-down
 * holds p8 high and the other nodes alternate with no driver fighting a hold.
-x0      p8 p0 tap0 bias fine vdd vdd inj c4 c3 c2 c1 c0 vdd vss ring_cell
-x1      p0 p1 tap1 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
-x2      p1 p2 tap2 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
-x3      p2 p3 tap3 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
-x4      p3 p4 tap4 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
-x5      p4 p5 tap5 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
-x6      p5 p6 tap6 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
-x7      p6 p7 tap7 bias fine vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
-x8      p7 p8 tap8 bias fine run run vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x0      p8 p0 tap0 nbias fine pbias vdd vdd inj c4 c3 c2 c1 c0 vdd vss ring_cell
+x1      p0 p1 tap1 nbias fine pbias vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x2      p1 p2 tap2 nbias fine pbias vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x3      p2 p3 tap3 nbias fine pbias vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x4      p3 p4 tap4 nbias fine pbias vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x5      p4 p5 tap5 nbias fine pbias vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x6      p5 p6 tap6 nbias fine pbias vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x7      p6 p7 tap7 nbias fine pbias vdd vdd vss c4 c3 c2 c1 c0 vdd vss ring_cell
+x8      p7 p8 tap8 nbias fine pbias run run vss c4 c3 c2 c1 c0 vdd vss ring_cell
 
 * ----------------------------------------------------------------------------
 * Tap dummies
@@ -65,9 +61,9 @@ xcw_t6  tap6 vss cparasitic c=3f
 xcw_t7  tap7 vss cparasitic c=3f
 xcw_t8  tap8 vss cparasitic c=3f
 * Code and control lines run along all nine cells
-xcw_vc  vctrl vss cparasitic c=10f
-xcw_bi  bias vss  cparasitic c=10f
-xcw_fi  fine vss  cparasitic c=10f
+xcw_nb  nbias vss cparasitic c=10f
+xcw_pb  pbias vss cparasitic c=10f
+xcw_fi  fine  vss cparasitic c=10f
 xcw_c4  c4   vss cparasitic c=10f
 xcw_c3  c3   vss cparasitic c=10f
 xcw_c2  c2   vss cparasitic c=10f

@@ -1,16 +1,20 @@
 * ----------------------------------------------------------------------------
-* ring_cell.sp  Current-starved ring stage with capacitor bank
+* ring_cell.sp  Ring stage starved on both edges, with capacitor bank
 * ----------------------------------------------------------------------------
 
-.subckt ring_cell in out tap bias fine en hold_b inj b4 b3 b2 b1 b0 vdd vss
+.subckt ring_cell in out tap nbias fine pbias en hold_b inj b4 b3 b2 b1 b0 vdd vss
 
 * ----------------------------------------------------------------------------
-* Inverter and starved pull-down
+* Starved inverter
 * ----------------------------------------------------------------------------
-xpu     out   in     vdd   vdd  sg13_lv_pmos w=6u    l=0.13u ng=1 as=1.74p   ad=1.74p   ps=12.58u pd=12.58u $ unstarved edge kept short
+* The PMOS starving device copies the replica in ring_bias, which carries the
+* fixed and fine currents together, so the rising and falling delays stay equal
+* over the tuning range and the corners.
+xstarve top   pbias  vdd   vdd  sg13_lv_pmos w=5.2u  l=0.4u  ng=1 as=1.508p  ad=1.508p  ps=10.98u pd=10.98u $ 15.3 times the replica diode, centres the edge balance over the corners
+xpu     out   in     top   vdd  sg13_lv_pmos w=6u    l=0.13u ng=1 as=1.74p   ad=1.74p   ps=12.58u pd=12.58u $ small drop under the starving device
 xpd     out   in     mid   vss  sg13_lv_nmos w=3u    l=0.13u ng=1 as=0.87p   ad=0.87p   ps=6.58u  pd=6.58u  $ small drop above the starved pair
-xfixed  mid   bias   foot  vss  sg13_lv_nmos w=0.7u  l=0.5u  ng=1 as=0.203p  ad=0.203p  ps=1.98u  pd=1.98u  $ most of the current, small gate for a fast bias
-xfine   mid   fine   foot  vss  sg13_lv_nmos w=0.5u  l=0.5u  ng=1 as=0.145p  ad=0.145p  ps=1.58u  pd=1.58u  $ five times the fine diode
+xfixed  mid   nbias  foot  vss  sg13_lv_nmos w=1.45u l=0.5u  ng=1 as=0.421p  ad=0.421p  ps=3.48u  pd=3.48u  $ most of the current, 16 times its replica
+xfine   mid   fine   foot  vss  sg13_lv_nmos w=0.9u  l=0.5u  ng=1 as=0.261p  ad=0.261p  ps=2.38u  pd=2.38u  $ nine times the fine diode, 16 times its replica
 xen     foot  en     vss   vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.58p   ad=0.58p   ps=4.58u  pd=4.58u  $ negligible drop at full current
 
 * ----------------------------------------------------------------------------

@@ -23,7 +23,8 @@ xglue ref data pd search rst_n ready
 * The divider takes cell 4's tap and the search counter cell 0's. At lock
 * that puts p0's falling edge about 2.5 ns after the reference edge, where the
 * pulse generator's alignment delay places the injection pulse.
-xring  vctrl run inj c4 c3 c2 c1 c0 p0 p1 p2 p3 p4 p5 p6 p7 p8 tap0 tap4 vdd vss ring
+xbias  vctrl vpre run nbias pbias fine vdd vss ring_bias
+xring  nbias pbias fine run inj c4 c3 c2 c1 c0 p0 p1 p2 p3 p4 p5 p6 p7 p8 tap0 tap4 vdd vss ring
 xpulse refl close inj vdd vss pulse_generator
 xdiv   tap4 close_b refl div xor vdd vss divider
 xloop  xor vctrl vpre close vdd vss loop_filter
@@ -31,7 +32,7 @@ xloop  xor vctrl vpre close vdd vss loop_filter
 * ============================================================================
 * Output
 * ============================================================================
-xcomb  p0 p1 p2 p3 p4 p5 p6 p7 p8 den rf vdd vss combiner
+xcomb  p0 p1 p2 p3 p4 p5 p6 p7 p8 den rf nbias vdd vss combiner
 
 * ============================================================================
 * Wire loads between blocks

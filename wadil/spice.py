@@ -18,6 +18,14 @@ CORNERS = {
     "fast": dict(process="ff", vdd=1.32, temp=85,  res="bcs", cap="bcs", hbt="bcs"),
 }
 
+# Crossings of the specification's ranges, run once outside the sign-off
+CROSSINGS = {
+    "ss_cold_high": dict(process="ss", vdd=1.32, temp=-20, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_hot_low":   dict(process="ff", vdd=1.08, temp=85,  res="bcs", cap="bcs", hbt="bcs"),
+    "ff_wcs":       dict(process="ff", vdd=1.32, temp=85,  res="wcs", cap="wcs", hbt="wcs"),
+    "ss_bcs":       dict(process="ss", vdd=1.08, temp=-20, res="bcs", cap="bcs", hbt="bcs"),
+}
+
 LEAF_BLOCKS = ["ring_cell", "ring_bias", "pulse_generator", "divider", "loop_filter", "combiner", "glue"]
 
 
@@ -28,7 +36,10 @@ class SimulationError(RuntimeError):
 def corner():
     """Corner name, supply and temperature of this run (signoff's or tt)."""
     name = os.environ.get("SIGNOFF_CORNER", "tt")
-    values = dict(CORNERS.get(name, CORNERS["tt"]))
+    known = {**CORNERS, **CROSSINGS}
+    if name not in known:
+        raise SimulationError(f"unknown corner {name!r}; known: {', '.join(known)}")
+    values = dict(known[name])
     if "SIGNOFF_VDD" in os.environ:
         values["vdd"] = float(os.environ["SIGNOFF_VDD"])
     if "SIGNOFF_TEMP" in os.environ:
@@ -44,28 +55,40 @@ def header_text():
         return pathlib.Path(path).read_text()
     c = corner()
     process = c["process"]
+    seed = os.environ.get("SIGNOFF_SEED")
+    devices = f"mos_{process}_mismatch" if seed else f"mos_{process}"
     lines = [
         f"* {c['name']}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOSlv.lib {devices}",
+        f".lib {MODELS}/cornerMOShv.lib {devices}",
         f".lib {MODELS}/cornerRES.lib res_{c['res']}",
         f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
         f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
         f".lib {MODELS}/cornerDIO.lib dio_{'tt' if process == 'tt' else process}",
         f".include {MODELS}/sg13g2_bondpad.lib",
-        ".option seed=1",
+        f".option seed={seed or 1}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
     ]
     return "\n".join(lines) + "\n"
 
 
+def defined_subcircuits(text):
+    return {line.split()[1].lower() for line in text.splitlines()
+            if line.lower().startswith(".subckt") and len(line.split()) > 1}
+
+
 def netlist_text(blocks=LEAF_BLOCKS):
-    """Leaf blocks: signoff's netlist when it runs the bench, else the schematics."""
+    """Leaf blocks: signoff's netlist when it runs the bench, else the schematics.
+
+    A configuration that holds one drawn block hands over only that block's
+    netlist, so the blocks it lacks come from their schematics.
+    """
     path = os.environ.get("SIGNOFF_NETLIST")
-    if path:
-        return pathlib.Path(path).read_text()
-    return "\n".join((ROOT / "spice" / f"{b}.sp").read_text() for b in blocks)
+    given = pathlib.Path(path).read_text() if path else ""
+    defined = defined_subcircuits(given)
+    missing = [b for b in blocks if b.lower() not in defined]
+    return "\n".join([given] + [(ROOT / "spice" / f"{b}.sp").read_text() for b in missing])
 
 
 def osdi_lines():
@@ -77,8 +100,14 @@ def deck(title, body, control, blocks=LEAF_BLOCKS, includes=(), kit_cells=False)
     parts = [f"* {title}", header_text()]
     if kit_cells:
         parts.append(f".include {KIT_CELLS}")
-    parts.append(netlist_text(blocks))
-    parts += [f".include {ROOT / inc}" for inc in includes]
+    netlist = netlist_text(blocks)
+    parts.append(netlist)
+
+    # an upper level that the netlist already holds (a drawn block) is left out
+    defined = defined_subcircuits(netlist)
+    for include in includes:
+        if not defined_subcircuits((ROOT / include).read_text()) & defined:
+            parts.append(f".include {ROOT / include}")
     parts.append(body)
     parts.append(".control")
     parts += osdi_lines()

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# search.py  Whole-circuit band search from reset
+# ----------------------------------------------------------------------------
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from benches import reach, transmit  # noqa: E402
+from wadil import measure, rawfile, spice  # noqa: E402
+
+# ============================================================================
+# Timeline
+# ============================================================================
+REF_PERIOD    = transmit.REF_PERIOD
+RELEASE       = 200e-9
+SEARCH_START  = 300e-9
+SEARCH_WIDTH  = 150e-9
+# settle, six windows of clear, count and read, and the park
+SEARCH_CYCLES = 8 + 6 * 18 + 2
+STOP          = SEARCH_START + (SEARCH_CYCLES + 8) * REF_PERIOD
+
+# The search only counts ring cycles against steps of up to 2.8 % with the
+# divider held, so a 150 ps limit serves it.
+MAX_STEP      = 150e-12
+
+CODE_LINES    = [f"v(code_l{bit})" for bit in range(4, -1, -1)]
+SAVED         = CODE_LINES + ["v(window_l)", "v(searching_l)", "v(xtop.p0)", "v(pd)"]
+
+
+def body(vdd):
+    text = transmit.body(vdd)
+    pins = f"vsearch search_src 0 {transmit.pwl([(SEARCH_START, 1), (SEARCH_START + SEARCH_WIDTH, 0)], vdd)}\n"
+    pins += "rsearch search_src search 1k"
+    text = text.replace("vsearch search     0 0", pins)
+    text = text.replace(f"vdata   data_src   0 {transmit.pwl(transmit.data_steps(), vdd)}",
+                        "vdata   data_src   0 0")
+    return text
+
+
+def control():
+    return f"""option method=gear reltol=1e-3 rshunt=1e12
+set xtrtol=7
+save {" ".join(SAVED)}
+tran 1n {STOP:.4e} 0 {MAX_STEP:.3e}
+rusage
+set filetype=binary
+write search.raw
+"""
+
+
+def code_at(data, vdd, index):
+    return sum(1 << (4 - n) for n, name in enumerate(CODE_LINES) if data[name][index] > vdd / 2)
+
+
+def main():
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    folder = spice.workdir("search")
+
+    expected, _, _ = reach.pick_code(vdd, folder)
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "band_search.vvp"),
+                    str(spice.ROOT / "rtl/band_search.sv")], check=True)
+
+    text = spice.deck("Wadil band search bench", body(vdd), control(),
+                      includes=["spice/ring.sp", "spice/wadil.sp", "benches/board.sp"],
+                      kit_cells=True)
+    log = spice.run(text, folder, "search")
+    data = rawfile.read(folder / "search.raw", names=SAVED)
+    time = data["time"]
+
+    # The search must have ended, and the code it keeps drives the bank after it
+    searching = data["v(searching_l)"] > vdd / 2
+    if not searching.any():
+        raise measure.MeasurementError("the search never started")
+    if searching[-1]:
+        raise measure.MeasurementError("the search had not ended when the run stopped")
+    found = code_at(data, vdd, len(time) - 1)
+
+    # Ring frequency at vpre in the last window that counted the kept code
+    opens = measure.crossings(time, data["v(window_l)"], vdd / 2)
+    closes = measure.crossings(time, data["v(window_l)"], vdd / 2, rising=False)
+    windows = [(start, closes[closes > start][0]) for start in opens if np.any(closes > start)]
+    counted = [(start, stop) for start, stop in windows
+               if code_at(data, vdd, np.searchsorted(time, 0.5 * (start + stop))) == found]
+    if not counted:
+        raise measure.MeasurementError(f"no search window counted the kept code {found}")
+    start, stop = counted[-1]
+    frequency = measure.ring_frequency(time, data["v(xtop.p0)"], start, stop)
+    residual = (frequency / (5 / REF_PERIOD) - 1) * 100
+
+    print(f"search_code = {found}")
+    print(f"search_residual_pct = {residual:.4g}")
+    print(f"code_offset = {found - expected}")
+    print(f"windows = {len(windows)}")
+    cpu = [line for line in log.splitlines() if "Total analysis time" in line]
+    if cpu:
+        print(f"analysis_s = {float(cpu[-1].split('=')[1]):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError, rawfile.RawFileError, OSError) as error:
+        print(f"search: {error}", file=sys.stderr)
+        sys.exit(1)
