@@ -8,7 +8,7 @@ SIGNOFF  := signoff/wadil.toml
 
 .PHONY: all logic rtl test signoff clean
 
-all: rtl logic
+all: rtl logic layout
 
 # ============================================================================
 # Logic
@@ -30,6 +30,19 @@ build/logic/band_search.json: rtl/band_search.sv scripts/synth_logic.ys build/lo
 
 build/logic/band_search_cells.sp: build/logic/band_search.json scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< $@
+
+# ============================================================================
+# Layout
+# ============================================================================
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+layout: build/gds/ring.gds
+
+build/gds/ring.gds: layout/ring.tcl spice/ring.sp spice/ring_cell.sp
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl < /dev/null
 
 # ============================================================================
 # Tests and sign-off

@@ -261,3 +261,121 @@ C1 was first tuned for the slow corner (0.71 pF), and the slow corner with bcs
 passives then fell to -18.2 dBm, because the on-chip capacitance moves by
 10 % between corners and shifts the tank by about 1.3 %. C1 is now 0.73 pF,
 centred at typical, which gives -17.1 dBm there and -16.9 dBm at slow.
+
+5.3 Branch current set by headroom
+----------------------------------
+
+With 2 um switches, an 8 um cascode and one 16u/0.26u current source, the
+source's drain peaked at 0.10 V during a pulse, the cascode took 0.71 V and the
+two switches 0.39 V, so the stack resistance set the current and the output was
+-18.0 dBm (combiner block bench, tt). The cascode is now 16 um, the switches
+8 um and the source 36 um, which leaves the source 0.30 V at tt and 0.19 V at
+slow.
+
+5.4 Reference current at the slow corner
+----------------------------------------
+
+A 0.15u/1.8u device on nbias with a 2 um PMOS mirror gave 7.5, 6.4 and 7.4 uA
+at tt, slow and fast, because the mirror diode's drop left it in triode at slow
+(operating point of ring_bias and the combiner with one branch held on). It is
+now 0.3u/3.6u with a 4 um mirror, for 8.0, 7.6 and 7.1 uA.
+
+5.5 Leakage with den low
+------------------------
+
+The running ring opens a branch for half of every carrier period, and in
+power-down p7 and p8 hold one open, so the current source holds off the pad
+with about vdd across it. A single 36u/0.4u source leaked 0.48 uA at fast
+(combiner block bench, fast, den low). Two stacked 36u/0.2u halves leak 56 nA.
+
+5.6 Windows narrowed by the buffer
+----------------------------------
+
+The minimum buffer on the slow ring edge delayed the gate's rise by 41 ps more
+than its fall at tt and 85 ps at slow, and the windows covered 0.459 and 0.412
+of the carrier period (combiner block bench, tt and slow). The driver's PMOS
+is now 3.6u against a 1.4u NMOS, for 0.477 and 0.438.
+
+5.7 Slow corner power off the tank
+----------------------------------
+
+At vctrl = vdd/2 the slow ring ran at code 0, 1.5 % fast, because the count
+tie kept the faster code. The carrier then sat at 937 MHz against a tank that
+peaks near 907 MHz, and the bench read -19.66 dBm (combiner block bench,
+slow). The same deck with vctrl at 0.44 vdd gave 912.6 MHz and -16.83 dBm.
+The locked whole circuit judges the output power row.
+
+5.8 Pulse spacing under mismatch
+--------------------------------
+
+The spacing standard deviation is 8.2 to 18.9 ps for seeds 1 to 5, against the
+3.3 ps of the plan (ring_mismatch, tt, schematic ring). With the ring's devices
+held to nominal the combiner alone gives 15.6 ps (seed 1), almost all from the
+minimum buffer, whose threshold mismatch falls on a ring edge of about 1 mV/ps.
+The ring alone gives 2.8 to 7.3 ps, more from the 0.13 um switching pair than
+from the starving devices. A 2.4u/4.8u buffer at 0.5 um, with the ring's fixed
+MIM reduced to keep the node load, gives 3.2 to 7.1 ps. Not fixed yet.
+
+6 Ring layout
+=============
+
+6.1 Via columns of the MOS generator
+------------------------------------
+
+Magic's MOS generator, with Via1 on source, drain and gate, drew a 0.3 um
+device whose Via1 columns crowded the gate contact (M1.b, M2.b and V1.b in the
+kit's KLayout deck, on a one-inverter test cell). The ring's devices keep
+source and drain on Metal1, and Via1 is placed on the strips outside the
+active.
+
+6.2 No Vmim on a 1.14 um MIM
+----------------------------
+
+With its default 0.2 um inset of the contact area, the cap_cmim generator drew
+a 1.14 um wide MIM with no Vmim, because one 0.42 um via needs 0.36 um of MIM
+on each side. The top plate would have been open. The capacitors are drawn
+with cap_surround 0, which gives one Vmim across a 1.14 um plate.
+
+6.3 Area of the least significant MIM
+-------------------------------------
+
+At 1.14 by 1.14 um the least significant bank capacitor has 1.2996 um2 and
+failed MIM.f (at least 1.30 um2) in all nine stages (signoff drc of the drawn
+ring). It is now 1.145 um long, and the other bank lengths keep the binary
+ratio on the 5 nm grid.
+
+6.4 TopMetal1 at the slice edge
+-------------------------------
+
+The generator puts 1.64 um of TopMetal1 on a 1.14 um MIM, so it overhangs by
+0.25 um. With a narrow column 1.47 um from the slice edge, the TopMetal1 of
+mirrored neighbours came 1.3 um apart (38 TM1.b errors, signoff drc of the
+first drawn ring). The fixed capacitor sits at one slice edge, the narrow
+columns keep their TopMetal1 0.83 um from the other, and the drawn plate
+covers every overhang.
+
+6.5 Well taps at the ends of the row
+------------------------------------
+
+The ntap strip ran to the slice edge, so at both ends of the row it had no
+NWell around it (NW.e). The strip now stops 0.25 um short of each slice edge.
+
+6.6 Coupling between ring nodes
+-------------------------------
+
+The first extraction gave 27 to 31 fF of wiring on each ring node, against the
+4 fF estimated. p0 and p8, which leave and feed the same stage, ran side by
+side for 29 um on Metal3 rows 0.5 um apart (5.8 fF between them), and p1 and
+p3 ran beside pbias. The ring rows are now 1 um apart with pbias one track
+further up, and nodes one stage apart meet only at their ends, for 22.6 to
+24.4 fF per node (signoff extract of the ring).
+
+6.7 Extracted load against the band
+-----------------------------------
+
+The extra 20 fF on each node moved the searched codes from 16, 1 and 25 to 7,
+below range and 15, and the slow corner ran at 83.9 MHz at code 0 (reach bench
+on the extracted ring). The fixed MIM was cut from 4.5 to 2.55 um square,
+which brings the codes to 18, 3 and 28 at tt, slow and fast, with the largest
+step near the pick at 3.2 % at the slow corner (reach bench on the extracted
+ring).

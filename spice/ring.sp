@@ -39,36 +39,4 @@ xdp7    dummy7 tap7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p
 xdn8    dummy8 tap8 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xdp8    dummy8 tap8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-xcw_p0  p0   vss cparasitic c=4f
-xcw_p1  p1   vss cparasitic c=4f
-xcw_p2  p2   vss cparasitic c=4f
-xcw_p3  p3   vss cparasitic c=4f
-xcw_p4  p4   vss cparasitic c=4f
-xcw_p5  p5   vss cparasitic c=4f
-xcw_p6  p6   vss cparasitic c=4f
-xcw_p7  p7   vss cparasitic c=4f
-xcw_p8  p8   vss cparasitic c=4f
-xcw_t0  tap0 vss cparasitic c=3f
-xcw_t1  tap1 vss cparasitic c=3f
-xcw_t2  tap2 vss cparasitic c=3f
-xcw_t3  tap3 vss cparasitic c=3f
-xcw_t4  tap4 vss cparasitic c=3f
-xcw_t5  tap5 vss cparasitic c=3f
-xcw_t6  tap6 vss cparasitic c=3f
-xcw_t7  tap7 vss cparasitic c=3f
-xcw_t8  tap8 vss cparasitic c=3f
-* Code and control lines run along all nine cells
-xcw_nb  nbias vss cparasitic c=10f
-xcw_pb  pbias vss cparasitic c=10f
-xcw_fi  fine  vss cparasitic c=10f
-xcw_c4  c4   vss cparasitic c=10f
-xcw_c3  c3   vss cparasitic c=10f
-xcw_c2  c2   vss cparasitic c=10f
-xcw_c1  c1   vss cparasitic c=10f
-xcw_c0  c0   vss cparasitic c=10f
-xcw_run run  vss cparasitic c=3f
-
 .ends ring

@@ -20,13 +20,13 @@ xen     foot  en     vss   vss  sg13_lv_nmos w=2u    l=0.13u ng=1 as=0.58p   ad=
 * ----------------------------------------------------------------------------
 * Capacitor bank
 * ----------------------------------------------------------------------------
-* One minimum MIM per LSB. Lengths at 1.14u width keep the binary ratio with
-* the perimeter term included.
-xcb0    out   bank0  cap_cmim w=1.14u l=1.14u
-xcb1    out   bank1  cap_cmim w=1.14u l=2.33u
-xcb2    out   bank2  cap_cmim w=1.14u l=4.711u
-xcb3    out   bank3  cap_cmim w=1.14u l=9.473u
-xcb4    out   bank4  cap_cmim w=1.14u l=18.997u
+* One MIM of the least legal area per LSB. Lengths at 1.14u width keep the
+* binary ratio with the perimeter term included, on the 5 nm grid.
+xcb0    out   bank0  cap_cmim w=1.14u l=1.145u
+xcb1    out   bank1  cap_cmim w=1.14u l=2.34u
+xcb2    out   bank2  cap_cmim w=1.14u l=4.735u
+xcb3    out   bank3  cap_cmim w=1.14u l=9.515u
+xcb4    out   bank4  cap_cmim w=1.14u l=19.085u
 xsw0    bank0 b0     vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u  pd=1.18u  $ switch width scales with its capacitor
 xsw1    bank1 b1     vss   vss  sg13_lv_nmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u  pd=1.78u
 xsw2    bank2 b2     vss   vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1 as=0.348p  ad=0.348p  ps=2.98u  pd=2.98u
@@ -34,7 +34,7 @@ xsw3    bank3 b3     vss   vss  sg13_lv_nmos w=2.4u  l=0.13u ng=1 as=0.696p  ad=
 xsw4    bank4 b4     vss   vss  sg13_lv_nmos w=4.8u  l=0.13u ng=1 as=1.392p  ad=1.392p  ps=10.18u pd=10.18u
 
 * Fixed load sets the largest bank step
-xcfixed out   vss    cap_cmim w=4.5u l=4.5u
+xcfixed out   vss    cap_cmim w=2.55u l=2.55u
 
 * ----------------------------------------------------------------------------
 * Injection, hold and tap
