@@ -9,9 +9,8 @@
 module band_core (
     input  logic       ref_clk,
     input  logic       ring_clk,
-    input  logic       rst_n,
-    input  logic       pd,
-    input  logic       search,
+    input  logic       reset_n,
+    input  logic       start,
     output logic [4:0] trial,
     output logic       searching,
     output logic       park,
@@ -27,16 +26,22 @@ module band_core (
     localparam int         WINDOW_CYCLES = 16;
     localparam int         SETTLE_CYCLES = 8;      // vctrl precharge to vpre
     localparam int         PARK_CYCLES   = 2;
-    localparam int         LOCK_CYCLES   = 64;     // wake-up time before ready, 3.15 us
 
-    typedef enum logic [2:0] {
-        IDLE,
-        SETTLE,
-        CLEAR,
-        COUNT,
-        READ,
-        PARKED
-    } state_t;
+    // ready rises 57 cycles after the core leaves reset. The core leaves reset
+    // 1.5 to 3 cycles after pd falls, so ready is high at most 60 cycles
+    // (2.95 us) after it, and one more cycle would give 3.0005 us. The count
+    // starts at two so that ready also comes 58 cycles after a search
+    // releases the ring, which happens one cycle after PARKED ends.
+    localparam logic [6:0] LOCK_START    = 7'd2;
+    localparam logic [6:0] LOCK_CYCLES   = 7'd59;
+
+    // plain codes, so a test can load any pattern into the state register
+    localparam logic [2:0] IDLE   = 3'd0;
+    localparam logic [2:0] SETTLE = 3'd1;
+    localparam logic [2:0] CLEAR  = 3'd2;
+    localparam logic [2:0] COUNT  = 3'd3;
+    localparam logic [2:0] READ   = 3'd4;
+    localparam logic [2:0] PARKED = 3'd5;
 
     // ------------------------------------------------------------------------
     // Ring-clock counter
@@ -55,28 +60,12 @@ module band_core (
     end
 
     // ------------------------------------------------------------------------
-    // Search request synchroniser
-    // ------------------------------------------------------------------------
-    logic abort_n;
-    logic [2:0] search_sync;
-
-    assign abort_n = rst_n & ~pd;
-
-    always_ff @(posedge ref_clk or negedge abort_n) begin
-        if (!abort_n)
-            search_sync <= 3'b111;  // a level already high at release starts nothing
-        else
-            search_sync <= {search_sync[1:0], search};
-    end
-
-    wire search_start = search_sync[1] & ~search_sync[2];
-
-    // ------------------------------------------------------------------------
     // Search state machine
     // ------------------------------------------------------------------------
-    // Power-down aborts a search: the trial code is dropped and the retained
-    // code, written only when a search completes, drives the bank again.
-    state_t     state;
+    // Power-down resets the core and so aborts a search. The trial code is
+    // dropped and the retained code, written only when a search completes,
+    // drives the bank again.
+    logic [2:0] state;
     logic [4:0] cycles;
     logic [4:0] bit_mask;
     logic       final_window;
@@ -93,7 +82,7 @@ module band_core (
     assign count_fast = ring_count >= TARGET_COUNT;
     assign decided    = count_fast ? trial : (trial & ~bit_mask);
 
-    // nearer of low_code and low_code + 1 to the target count
+    // nearer of low_code and low_code + 1 to the target, a tie keeps the faster
     logic [7:0] count_low;
     logic [7:0] count_high;
 
@@ -105,8 +94,8 @@ module band_core (
                                                         : {1'b0, TARGET_COUNT - count_high};
     assign chosen        = (distance_high < distance_low) ? low_code + 5'd1 : low_code;
 
-    always_ff @(posedge ref_clk or negedge abort_n) begin
-        if (!abort_n) begin
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
             state        <= IDLE;
             cycles       <= '0;
             trial        <= 5'b10000;
@@ -121,8 +110,13 @@ module band_core (
             park         <= 1'b0;
         end else begin
             case (state)
-                IDLE: if (search_start) begin
+                // The counter's clear drops for the settle and rises again
+                // in CLEAR, so each search clears the counter on an edge. A
+                // simulation whose clear came up high with the counter at a
+                // random value would otherwise count on from that value.
+                IDLE: if (start) begin
                     state        <= SETTLE;
+                    count_clear  <= 1'b0;
                     searching    <= 1'b1;
                     cycles       <= '0;
                     trial        <= 5'b10000;
@@ -132,8 +126,10 @@ module band_core (
 
                 SETTLE: begin
                     cycles <= cycles + 5'd1;
-                    if (cycles == SETTLE_CYCLES - 1)
-                        state <= CLEAR;
+                    if (cycles == SETTLE_CYCLES - 1) begin
+                        state       <= CLEAR;
+                        count_clear <= 1'b1;
+                    end
                 end
 
                 // counter cleared for one cycle, then the window opens
@@ -205,11 +201,11 @@ module band_core (
     logic [6:0] lock_cycles;
 
     assign commit    = (state == PARKED) && (cycles == PARK_CYCLES - 1);
-    assign lock_done = (lock_cycles == LOCK_CYCLES[6:0]);
+    assign lock_done = (lock_cycles == LOCK_CYCLES);
 
-    always_ff @(posedge ref_clk or negedge abort_n) begin
-        if (!abort_n)
-            lock_cycles <= '0;
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            lock_cycles <= LOCK_START;
         else if (state != IDLE)
             lock_cycles <= '0;
         else if (!lock_done)
@@ -219,20 +215,23 @@ module band_core (
 endmodule
 
 // ============================================================================
-// Band register and isolation, powered in power-down
+// Band register, core reset and isolation, powered in power-down
 // ============================================================================
-// Every output of the core is gated with pd here, because the core's supply
-// is off in power-down and its outputs are then undefined.
-module band_register (
+module band_register #(
+    parameter logic [4:0] RESET_CODE = 5'd16
+) (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       pd,
+    input  logic       search,
     input  logic [4:0] trial,
     input  logic       core_searching,
     input  logic       core_park,
     input  logic       core_window,
     input  logic       commit,
     input  logic       lock_done,
+    output logic       core_reset_n,
+    output logic       start,
     output logic [4:0] code,
     output logic       ready,
     output logic       searching,
@@ -240,33 +239,96 @@ module band_register (
     output logic       window
 );
 
-    localparam logic [4:0] RESET_CODE = 5'd16;
+    // ------------------------------------------------------------------------
+    // Reset levels
+    // ------------------------------------------------------------------------
+    // Both pass through always_comb, which runs once at time zero, so a reset
+    // that is already low when a simulation starts still reaches the
+    // flip-flops as an edge. Synthesis sees plain gates.
+    logic power_on_n;
+    logic awake_n;
 
+    always_comb power_on_n = rst_n;
+    always_comb awake_n    = rst_n & ~pd;
+
+    // ------------------------------------------------------------------------
+    // Core reset
+    // ------------------------------------------------------------------------
+    // Held through power-down and released on the third logic clock edge after
+    // pd falls. The first edge can be the remainder of a reference pulse that
+    // is already high when the clock gate opens, so two stages could free the
+    // core half a cycle after pd falls. Three give 1.5 to 3 reference cycles,
+    // long after the core's header has restored its supply.
+    logic [2:0] release_sync;
+
+    always_ff @(posedge ref_clk or negedge awake_n) begin
+        if (!awake_n)
+            release_sync <= 3'b000;
+        else
+            release_sync <= {release_sync[1:0], 1'b1};
+    end
+
+    assign core_reset_n = release_sync[2];
+
+    // ------------------------------------------------------------------------
+    // Search request
+    // ------------------------------------------------------------------------
+    // search is sampled here from the moment pd falls, so the request rule
+    // counts from pd and not from the core's reset. An edge needs one clean
+    // sample low and one high, so search must stay low for one reference
+    // cycle plus 2 ns (51.2 ns) after pd falls or after its last high, and
+    // then high for as long. The 2 ns covers the flip-flop's setup and hold
+    // at the slow corner and the pin buffers' edge skew. The first high
+    // sample is then on the second clock edge or later, and start reaches
+    // the core on its first free edge or later. A level already high at
+    // release starts nothing, and the core ignores start during a search.
+    logic [2:0] search_sync;
+
+    assign start = search_sync[1] & ~search_sync[2];
+
+    always_ff @(posedge ref_clk or negedge awake_n) begin
+        if (!awake_n)
+            search_sync <= 3'b111;
+        else
+            search_sync <= {search_sync[1:0], search};
+    end
+
+    // ------------------------------------------------------------------------
+    // Retained code
+    // ------------------------------------------------------------------------
     logic [4:0] retained;
     logic       valid;
 
-    always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge ref_clk or negedge power_on_n) begin
+        if (!power_on_n) begin
             retained <= RESET_CODE;
             valid    <= 1'b0;
-        end else if (commit && !pd) begin
+        end else if (commit && core_reset_n) begin
             retained <= trial;
             valid    <= 1'b1;
         end
     end
 
-    assign searching = core_searching & ~pd;
-    assign park      = core_park & ~pd;
-    assign window    = core_window & ~pd;
+    // ------------------------------------------------------------------------
+    // Isolation
+    // ------------------------------------------------------------------------
+    // Every core output is gated until the core is out of reset, because its
+    // supply is off in power-down and its state is undefined until the reset
+    // has acted.
+    assign searching = core_searching & core_reset_n;
+    assign park      = core_park & core_reset_n;
+    assign window    = core_window & core_reset_n;
     assign code      = searching ? trial : retained;
-    assign ready     = valid & ~searching & lock_done & ~pd;
+    assign ready     = valid & lock_done & core_reset_n & ~searching;
 
 endmodule
 
 // ============================================================================
 // Band search
 // ============================================================================
-module band_search (
+module band_search #(
+    parameter logic [4:0] RESET_CODE = 5'd16
+) (
     input  logic       ref_clk,
     input  logic       ring_clk,
     input  logic       rst_n,
@@ -280,6 +342,8 @@ module band_search (
 );
 
     logic [4:0] trial;
+    logic       core_reset_n;
+    logic       start;
     logic       core_searching;
     logic       core_park;
     logic       core_window;
@@ -287,15 +351,15 @@ module band_search (
     logic       lock_done;
 
     band_core core (
-        .ref_clk, .ring_clk, .rst_n, .pd, .search, .trial,
+        .ref_clk, .ring_clk, .reset_n(core_reset_n), .start, .trial,
         .searching(core_searching), .park(core_park), .window(core_window),
         .commit, .lock_done
     );
 
-    band_register register (
-        .ref_clk, .rst_n, .pd, .trial, .core_searching, .core_park,
-        .core_window, .commit, .lock_done, .code, .ready, .searching,
-        .park, .window
+    band_register #(.RESET_CODE(RESET_CODE)) register (
+        .ref_clk, .rst_n, .pd, .search, .trial, .core_searching, .core_park,
+        .core_window, .commit, .lock_done, .core_reset_n, .start, .code,
+        .ready, .searching, .park, .window
     );
 
 endmodule

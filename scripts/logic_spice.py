@@ -12,6 +12,9 @@ import sys
 KIT_SPICE = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# core and register sit side by side, so a net between them is a short run
+CROSSING_WIRE = "2f"
+
 
 def kit_pin_orders():
     orders = {}
@@ -94,7 +97,9 @@ def main(source, target):
     top = modules["band_search"]
     names = net_names(top)
     child_ports = {name: list(modules[name]["ports"]) for name in ("band_core", "band_register")}
-    lines.append(".subckt band_search_cells " + " ".join(port_nets(top, names.__getitem__)) + " vdd vss vdd_core")
+    top_ports = port_nets(top, names.__getitem__)
+    crossing = []
+    lines.append(".subckt band_search_cells " + " ".join(top_ports) + " vdd vss vdd_core")
     for instance, cell in sorted(top["cells"].items()):
         kind = cell["type"].split("$")[0]
         if kind not in child_ports:
@@ -106,6 +111,11 @@ def main(source, target):
         supply = "vdd_core" if kind == "band_core" else "vdd"
         label = re.sub(r"[^A-Za-z0-9_]", "_", instance.lstrip("\\$"))
         lines.append(f"x{label} " + " ".join(pins) + f" {supply} vss {kind}_cells")
+        crossing += [pin for pin in pins if pin not in top_ports and pin not in crossing]
+
+    lines.append("* wire loads between core and register")
+    width = max(len(net) for net in crossing)
+    lines += [f"xw_{net:<{width}} {net:<{width}} vss cparasitic c={CROSSING_WIRE}" for net in crossing]
     lines.append(".ends band_search_cells")
     pathlib.Path(target).write_text("\n".join(lines) + "\n")
 

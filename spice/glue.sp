@@ -82,11 +82,14 @@ xden      den     den_n             vdd vss sg13g2_inv_1
 * ============================================================================
 * Logic clocks
 * ============================================================================
-* A plain gate stops the logic clock in power-down. A latch gate would cost
-* 0.3 uA there, and an early edge when pd falls only meets flip-flops that are
-* leaving reset with their reset value at D.
+* A plain gate stops the logic clock in power-down, because a latch gate would
+* cost 0.3 uA there. If pd falls while the reference is high, the gate passes
+* an early edge that can be a runt. It only meets flip-flops leaving reset:
+* synchroniser first stages, which may take it or not, and flip-flops whose
+* reset value is at D.
 xlclk_n   lclk_n  refb pd_n         vdd vss sg13g2_nand2_1
-xlclk     lclk    lclk_n            vdd vss sg13g2_inv_1
+* lclk reaches the clock pins of 63 flip-flops in the band search cells
+xlclk     lclk    lclk_n            vdd vss sg13g2_inv_8
 
 * the search tap sees the same input inverter as every other ring tap
 xtap_p    tap_b   tap_search vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
@@ -146,6 +149,20 @@ xw_c2     c2      vss cparasitic c=25f
 xw_c1     c1      vss cparasitic c=25f
 xw_c0     c0      vss cparasitic c=25f
 xw_ring   ring_clk vss cparasitic c=5f
-xw_lclk   lclk    vss cparasitic c=5f
+xw_lclk   lclk    vss cparasitic c=20f
 xw_core   vdd_core vss cparasitic c=20f
+
+* short runs to the band search logic beside the glue
+xw_pd_l        pd_l        vss cparasitic c=3f
+xw_search_l    search_l    vss cparasitic c=3f
+xw_rst_n_l     rst_n_l     vss cparasitic c=3f
+xw_code_l4     code_l4     vss cparasitic c=3f
+xw_code_l3     code_l3     vss cparasitic c=3f
+xw_code_l2     code_l2     vss cparasitic c=3f
+xw_code_l1     code_l1     vss cparasitic c=3f
+xw_code_l0     code_l0     vss cparasitic c=3f
+xw_ready_l     ready_l     vss cparasitic c=3f
+xw_searching_l searching_l vss cparasitic c=3f
+xw_park_l      park_l      vss cparasitic c=3f
+xw_window_l    window_l    vss cparasitic c=3f
 .ends glue
