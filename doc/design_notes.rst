@@ -47,6 +47,14 @@ after 80 minutes at tt), so its time limit stops it and its rows stay on the
 pending list, not measured. The
 next step is fewer devices in the carrier path and in the static blocks.
 
+1.4 reltol of the power-up run
+------------------------------
+
+At reltol 1e-3 the power-up bench ran at tt and fast (311 s and 285 s), but
+stopped at slow with 'timestep too small' 1.75 ns after pd fell, while
+vdd_core came back under the early clock edge. rshunt did not help, so that
+bench runs at reltol 1e-4.
+
 2 Glue
 ======
 
@@ -89,6 +97,14 @@ pulse generator's 2 ns alignment delay misses it. The divider now takes cell
 4's tap, whose load equals every other tap's, and the search counter takes
 cell 0's. That moves p0's falling edge to about 2.5 ns, next to the pulse,
 with no more delay stages.
+
+2.5 Logic clock driver
+----------------------
+
+One inv_1 drove 63 clock pins, and lclk rose in 1.5 ns (powerup bench, tt).
+That run stopped with 'timestep too small' during an lclk edge. The inv_8
+driver gives 211 to 393 ps over the corners and adds 33 nA of power-down
+leakage at fast (operating point of both inverters, fast).
 
 3 Ring
 ======
@@ -379,3 +395,88 @@ on the extracted ring). The fixed MIM was cut from 4.5 to 2.55 um square,
 which brings the codes to 18, 3 and 28 at tt, slow and fast, with the largest
 step near the pick at 3.2 % at the slow corner (reach bench on the extracted
 ring).
+
+6.8 Long injection channel
+--------------------------
+
+With xinj at 0.15 by 2 um, signoff extract of the ring reported every ring
+node shorted to the substrate and cap_cmim devices missing. xinj sat in the
+NMOS row between xsw4 and xsw2, where the neighbouring strips left room for a
+gate of about 0.5 um at most, and at 2 um its out contact landed on the gate
+and active of xsw4. Shorter gates passed lvs but not drc, and a copy at 0.3 um
+already failed Act.b and M1.b against xsw4 (signoff drc of the drawn ring).
+
+xinj now stands alone in the gate band under the injection line. Its source
+reaches the vss rail on Metal1 through the column it left in the row, and its
+drain lands on the tap gate column, which carries out. The move also showed a
+fault in the MOS generator. On a 0.15 um device with a gate under about
+0.55 um, it widens the Metal1 under the gate via into the corners of the
+source and drain contacts (36 M1.b errors at 0.5 um), so xinj takes its own
+Via1 on a tall Metal1 pad. The cell keeps its size, and the ring passes drc,
+lvs and pex with xinj from 0.13 to 2.5 um long and 0.15 to 1 um wide. The
+Metal3 out row no longer reaches the old strip, so the wiring on each ring
+node fell from 22.8 to 24.6 fF to 21.9 to 23.6 fF (signoff extract of the
+ring).
+
+7 Band search logic
+===================
+
+7.1 Search core waking with a released reset
+--------------------------------------------
+
+The search core sits on vdd_core, which is off in power-down, but it made its
+reset from rst_n and pd inside that domain, so its flip-flops came back with
+the reset already released. The reset test loads unknown or random values into
+every core register while pd is high. On the first-cut RTL it gave 8520
+failures and 786,930 unknown output samples over 581 wake-ups: searches that
+started by themselves, changed retained codes and searching stuck high. The
+reset is now made in the band register on vdd, cleared by rst_n or pd and
+released by a three-stage synchroniser on the logic clock, and every core
+output, the commit included, is gated with it. The test then gives no failure
+and no unknown output on the RTL and on the cells.
+
+7.2 Length of the core's reset synchroniser
+-------------------------------------------
+
+When pd falls while the reference is high, the clock gate passes the rest of
+that pulse as an early edge. With two stages the core left reset 32.5 ns after
+pd fell (reset test with two stages). Three stages hold it 1.5 to 3 reference
+cycles. In transistors the early edge came before the flip-flops' reset was
+removed and was not taken, and the core left reset 2.72 cycles after pd fell
+(powerup bench, all corners).
+
+7.3 Search request counted from pd
+----------------------------------
+
+A synchroniser inside the core would still be in reset when a request rises
+100 ns after pd falls, and the request would be taken as a level already high
+and dropped. The synchroniser now sits in the band register and is released
+with pd. A request is caught when search is low for 51.2 ns after pd falls
+and then high for 51.2 ns (100 of 100 in the reset test, 97 of 100 at 4 ns
+shorter).
+
+7.4 Reset already low at time zero
+----------------------------------
+
+Icarus and d_cosim's Icarus shim both set inputs before any process waits, so
+negedge rst_n never fired. The register stayed unknown until the first logic
+clock edge, and in power-down there is none. d_cosim never passes the unknown
+on, so the code lines sat at 0 V, which looks like a valid code. The reset
+levels now pass through always_comb, which runs once at time zero after every
+process has started.
+
+7.5 Ring counter clear on a level
+---------------------------------
+
+Hardware clears the counter on the level of its clear, while the RTL cleared
+it only on the clear's edge, so a counter that came up random under a clear
+already high counted on from that value. Searches then ended on wrong codes
+and gave unknown trial codes (14 failures in the reset test). The clear now
+drops for the settle and rises again in CLEAR.
+
+7.6 ready within the wake-up
+----------------------------
+
+ready rose 64 cycles (3.15 us) after release. The lock counter now starts at 2
+and ready rises 58.5 to 60 cycles (2.88 to 2.95 us) after pd falls, and 59
+cycles after a search ends.

@@ -25,7 +25,6 @@ set NMOS {
     xsw1    1.735   bank1  c1     vss
     xsw0    2.865   bank0  c0     vss
     xsw4    3.995   vss    c4     bank4
-    xinj    5.125   out    injg   vss
     xsw2    6.255   bank2  c2     vss
     xtapn   7.385   tap    out    vss
     xpd     8.515   out    in     mid
@@ -42,9 +41,20 @@ set PMOS {
     xhold   12.655  vdd    enable out
 }
 
-# These two are drawn against their strip rows, so their ring node strips stay
-# short and their static gates take the long column instead.
-set STRIP_SIDE {xinj xhold}
+# The hold device is drawn against its strip row, so its ring node strip stays
+# short and its static gate takes the long column instead.
+set STRIP_SIDE {xhold}
+
+# The injection device stands alone in the gate band, where a long channel
+# fits, with its gate under the injection line. Its rows count in tracks above
+# the gate band base and give the top of its channel and its two jogs.
+set INJ_X      5.125
+set INJ_ROW    {top 5 drain 2.5 vss 1.5}
+
+# The injection gate takes its own Via1 on a tall pad. On a 0.15 um device
+# with a short gate, the generator widens the Metal1 under its gate via
+# sideways for area, into the corners of the source and drain contacts.
+set OWN_GATE_VIA {xinj}
 
 # Capacitors: instance, centre x, bottom of the Metal5 plate (or above the
 # previous plate), bottom plate net. The fixed plate reaches down over the
@@ -127,6 +137,7 @@ proc ring_y {node} {return [expr {[gate_y ring] + [dict get $::NODE_ROW $node] *
 proc n_y {net}    {return [dict get $::N_ROW $net]}
 proc p_y {net}    {return [expr {$::P_BASE + [dict get $::P_ROW $net] * $::TRACK}]}
 proc line_x {net} {return [dict get $::LINE $net]}
+proc inj_y {row}  {return [expr {$::GATE_BASE + [dict get $::INJ_ROW $row] * $::TRACK}]}
 
 # Metal5 plates: centre x, bottom and top
 proc plate_half {name} {return [expr {[length $name] / 2.0 + 0.6}]}
@@ -184,20 +195,21 @@ proc place {cell x y {orient 0}} {
 # gate contact on a 0.3 um device. The gate contact faces the gate band.
 proc mos {type name} {
     if {$type eq "nmos"} {set ends {topc 1 botc 0}} else {set ends {topc 0 botc 1}}
+    set via [expr {$name in $::OWN_GATE_VIA ? 0 : 100}]
     return [magic::gencell_makecell sg13g2::sg13_lv_$type w [width $name] l [length $name] \
-                nf 1 doports 0 viasrc 0 viadrn 0 viagate 100 {*}$ends]
+                nf 1 doports 0 viasrc 0 viadrn 0 viagate $via {*}$ends]
 }
 
 # The generator puts the active 0.095 um off the origin, away from the gate
-# contact.
-proc place_mos {type name x} {
+# contact. A device outside the two rows is given the bottom of its active.
+proc place_mos {type name x {bottom ""}} {
     set w [width $name]
     set strip_side [expr {$name in $::STRIP_SIDE}]
     if {$type eq "nmos"} {
-        set bottom [expr {$strip_side ? $::N_BOTTOM : $::N_TOP - $w}]
+        if {$bottom eq ""} {set bottom [expr {$strip_side ? $::N_BOTTOM : $::N_TOP - $w}]}
         set origin [expr {$bottom + $w / 2.0 + 0.095}]
     } else {
-        set bottom [expr {$strip_side ? $::P_TOP - $w : $::P_BOTTOM}]
+        if {$bottom eq ""} {set bottom [expr {$strip_side ? $::P_TOP - $w : $::P_BOTTOM}]}
         set origin [expr {$bottom + $w / 2.0 - 0.095}]
     }
     place [mos $type $name] $x $origin
@@ -254,6 +266,45 @@ proc above {name} {return [expr {[lindex [dict get $::ACTIVE $name] 1] + 0.1}]}
 proc below {name} {return [expr {[lindex [dict get $::ACTIVE $name] 0] - 0.1}]}
 
 # ============================================================================
+# Injection device
+# ============================================================================
+# The NMOS row has no room for a long channel between the strips of its
+# neighbours, so the device is drawn in the gate band. Its source reaches the
+# vss rail through the column it leaves free in the NMOS row, and its drain
+# lands on the tap gate column, which carries out under the out line.
+proc draw_injection {} {
+    global INJ_X RAIL_VSS
+    set top [inj_y top]
+    set bottom [expr {$top - [width xinj]}]
+    if {$bottom < [inj_y vss] + 0.35} {error "xinj: a [width xinj] um channel reaches its source jog"}
+    place_mos nmos xinj $INJ_X $bottom
+    set end [expr {$bottom + 0.1}]
+
+    # Source to the vss rail
+    set source [strip_x xinj $INJ_X left]
+    set y [inj_y vss]
+    vbar m1 $INJ_X $RAIL_VSS [expr {$y + 0.13}] 0.13
+    hbar m1 $y [expr {$source - 0.13}] [expr {$INJ_X + 0.13}] 0.13
+    vbar m1 $source [expr {$y - 0.13}] $end 0.13
+
+    # Drain to the tap gate column
+    set drain [strip_x xinj $INJ_X right]
+    set column [line_x out]
+    set y [inj_y drain]
+    vbar m1 $drain [expr {$y - 0.13}] $end 0.13
+    hbar m1 $y [expr {$drain - 0.13}] [expr {$column + 0.15}] 0.13
+    cut via1 $column $y
+
+    # Gate up to the injection line
+    set via [expr {$top + 0.45}]
+    set stack_y [gate_y stack]
+    vbar m1 $INJ_X [expr {$top + 0.2}] [expr {$via + 0.2}] 0.13
+    cut via1 $INJ_X $via
+    vbar m2 $INJ_X [expr {$via - 0.15}] [expr {$stack_y + 0.15}]
+    stack $INJ_X $stack_y 2 4 h
+}
+
+# ============================================================================
 # Stage
 # ============================================================================
 proc draw_stage {} {
@@ -288,6 +339,9 @@ proc draw_stage {} {
         dict set pmos_gate $x [list $name $gate]
     }
 
+    # Injection device in the gate band
+    draw_injection
+
     # Gate columns on Metal2. A pair shares one column from gate to gate and
     # meets its line on the stack row.
     set stack_y [gate_y stack]
@@ -295,9 +349,6 @@ proc draw_stage {} {
         lassign $device name gate
         if {[dict exists $pmos_gate $x]} {
             vbar m2 $x [above $name] [below [lindex [dict get $pmos_gate $x] 0]]
-            stack $x $stack_y 2 4 h
-        } elseif {$gate eq "injg"} {
-            vbar m2 $x [above $name] [expr {$stack_y + 0.15}]
             stack $x $stack_y 2 4 h
         } else {
             vbar m2 $x [above $name] [expr {[gate_y $gate] + 0.15}]
