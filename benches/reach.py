@@ -54,11 +54,11 @@ def body(codes, vctrl_fractions, vdd, segment_ns):
     lines.append(f"vpre   vpre_src 0 {0.5 * vdd:.4f}")
     lines.append("rpre   vpre_src vpre 100k")
     lines.append("xbias  vctrl vpre run nbias pbias fine vring 0 ring_bias")
-    lines.append(f"xring  nbias pbias fine run inj c4 c3 c2 c1 c0 {nodes} tap0 tap4 vring 0 ring")
+    lines.append(f"xring  nbias pbias fine run inj c4 c3 c2 c1 c0 {nodes} tap0 tap2 vring 0 ring")
     text = "\n".join(lines) + "\n"
     for k in range(9):
         text += LOAD_INVERTER.format(k=k, node=f"p{k}")
-    for tap in ("tap0", "tap4"):
+    for tap in ("tap0", "tap2"):
         text += LOAD_INVERTER.format(k=tap, node=tap)
     # Same integration as the whole-circuit bench, so the loop model sees its figures
     text += ".option method=gear reltol=1e-3\n"

@@ -51,14 +51,14 @@ def ring_and_combiner(vdd, code, den_source):
     lines += [
         "",
         "xbias  vctrl vpre run nbias pbias fine vring 0 ring_bias",
-        f"xring  nbias pbias fine run inj c4 c3 c2 c1 c0 {phases} tap0 tap4 vring 0 ring",
+        f"xring  nbias pbias fine run inj c4 c3 c2 c1 c0 {phases} tap0 tap2 vring 0 ring",
         f"xdut   {phases} den rf nbias vsup 0 combiner",
         "xboard rf load vcoil 0 board",
     ]
     text = "\n".join(lines) + "\n"
 
     # Divider and search counter inputs on the two outside taps
-    for tap in ("tap0", "tap4"):
+    for tap in ("tap0", "tap2"):
         text += reach.LOAD_INVERTER.format(k=tap, node=tap)
     return text
 

@@ -17,29 +17,26 @@ from wadil import measure, rawfile, spice  # noqa: E402
 # Timeline
 # ============================================================================
 REF_PERIOD    = transmit.REF_PERIOD
-RELEASE       = 200e-9
-SEARCH_START  = 300e-9
+RELEASE       = 100e-9
+# search must be low for a reference cycle after pd falls, then high for one
+SEARCH_START  = 180e-9
 SEARCH_WIDTH  = 150e-9
-# settle, six windows of clear, count and read, and the park
-SEARCH_CYCLES = 8 + 6 * 18 + 2
-STOP          = SEARCH_START + (SEARCH_CYCLES + 8) * REF_PERIOD
+# synchroniser, settle, six windows of clear, count and read, and the park
+SEARCH_CYCLES = 3 + 8 + 6 * 18 + 2
+STOP          = SEARCH_START + (SEARCH_CYCLES + 5) * REF_PERIOD
 
-# The search only counts ring cycles against steps of up to 2.8 % with the
-# divider held, so a 150 ps limit serves it.
-MAX_STEP      = 150e-12
+# The search only counts ring cycles against steps of up to 3 % with the
+# divider held, so it needs no 20 ps limit. At 150 ps the step control
+# rejected 29 % of its steps at the ring edges and ran 30 % slower than at
+# 60 ps (800 ns of this bench at tt).
+MAX_STEP      = 60e-12
 
 CODE_LINES    = [f"v(code_l{bit})" for bit in range(4, -1, -1)]
 SAVED         = CODE_LINES + ["v(window_l)", "v(searching_l)", "v(xtop.p0)", "v(pd)"]
 
 
 def body(vdd):
-    text = transmit.body(vdd)
-    pins = f"vsearch search_src 0 {transmit.pwl([(SEARCH_START, 1), (SEARCH_START + SEARCH_WIDTH, 0)], vdd)}\n"
-    pins += "rsearch search_src search 1k"
-    text = text.replace("vsearch search     0 0", pins)
-    text = text.replace(f"vdata   data_src   0 {transmit.pwl(transmit.data_steps(), vdd)}",
-                        "vdata   data_src   0 0")
-    return text
+    return transmit.body(vdd, release=RELEASE, data=False, search=(SEARCH_START, SEARCH_WIDTH))
 
 
 def control():

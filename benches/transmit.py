@@ -45,7 +45,7 @@ MAX_STEP      = 20e-12
 PRECHARGED    = ["xtop.vctrl", "xtop.vpre", "xtop.xloop.r1in", "xtop.xloop.node1", "xtop.xloop.low"]
 
 SAVED = ["v(load)", "v(rf)", "v(xtop.xcomb.tail)", "i(vsupply)", "v(pd)", "v(xtop.p0)",
-         "v(xtop.tap4)", "v(xtop.div)", "v(xtop.vctrl)", "v(xtop.vpre)"]
+         "v(xtop.tap2)", "v(xtop.div)", "v(xtop.vctrl)", "v(xtop.vpre)"]
 
 
 def pwl(points, vdd, start=0):
@@ -71,8 +71,11 @@ def data_steps():
 # ============================================================================
 # Deck
 # ============================================================================
-def body(vdd):
+def body(vdd, release=RELEASE, data=True, search=None):
+    """Pins, macro, match and RTL; search is the (start, width) of a search pulse."""
     half = REF_PERIOD / 2
+    data_source = pwl(data_steps(), vdd) if data else "0"
+    search_source = pwl([(search[0], 1), (search[0] + search[1], 0)], vdd) if search else "0"
     return f"""
 * ============================================================================
 * Supply and pins
@@ -80,11 +83,12 @@ def body(vdd):
 vsupply vdd 0 {vdd}
 vref    ref_src    0 pulse(0 {vdd} 10n 100p 100p {half - 100e-12:.5e} {REF_PERIOD:.5e})
 rref    ref_src    ref 50
-vdata   data_src   0 {pwl(data_steps(), vdd)}
+vdata   data_src   0 {data_source}
 rdata   data_src   data 50
-vpd     pd_src     0 {pwl([(RELEASE, 0)], vdd, start=1)}
+vpd     pd_src     0 {pwl([(release, 0)], vdd, start=1)}
 rpd     pd_src     pd 1k
-vsearch search     0 0
+vsearch search_src 0 {search_source}
+rsearch search_src search 1k
 vrst    rst_src    0 {pwl([(RESET_LOW, 0), (RESET_HIGH, 1)], vdd, start=1)}
 rrst    rst_src    rst_n 1k
 
@@ -108,7 +112,7 @@ abridge_out [d_c4 d_c3 d_c2 d_c1 d_c0 d_ready d_searching d_park d_window]
 .model bridge_in  adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=10p fall_delay=10p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}
 + t_rise=100p t_fall=100p input_load=1f
-.model band_search_rtl d_cosim simulation="ivlng" sim_args=["band_search.vvp"]
+.model band_search_rtl d_cosim simulation="ivlng" sim_args=["band_search.vvp"] delay=10p
 """
 
 
@@ -156,7 +160,7 @@ def main():
     # Wake-up with data low, and the divider's count over the whole run
     awake = time <= DATA_START
     wakeup = measure.wakeup_time(time[awake], data["v(xtop.p0)"][awake], release, REF_PERIOD)
-    divide_errors = measure.divide_errors(time, data["v(xtop.tap4)"], data["v(xtop.div)"],
+    divide_errors = measure.divide_errors(time, data["v(xtop.tap2)"], data["v(xtop.div)"],
                                           release + REF_PERIOD, STOP)
 
     # Carrier over the two leading ones, a 667 ns window

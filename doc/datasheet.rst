@@ -66,8 +66,12 @@ sets the five code bits by successive approximation and counts the
 neighbour of the result in a sixth window. The nearer of the two is kept. The
 search then parks the ring and divider for two reference cycles and releases
 them through the release flip-flop, exactly as a wake-up does. The whole
-search takes 121 reference cycles (5.95 us). ready rises 64 reference cycles
-(3.15 us) after that release.
+search takes 121 reference cycles (5.95 us). ready rises 58 reference cycles
+(2.85 us) after that release.
+
+A search request is taken only when search is low for at least 51.2 ns (one
+reference cycle and 2 ns) after pd falls or after its previous high, and then
+high for at least 51.2 ns. A shorter pulse may be missed.
 
 3.2 Power-down and wake-up
 --------------------------
@@ -80,7 +84,10 @@ gated off. The reference reaches only the release flip-flop and the logic
 clock gate. The first reference edge after pd falls sets the release
 flip-flop, which starts the ring from one edge, frees the divider in its
 fixed start state, enables the injection pulse and closes the loop, all on
-that edge. Data must be held low until the wake-up time has passed.
+that edge. The search core, whose supply is off in power-down, stays in reset
+for 1.5 to 3 reference cycles after pd falls, and ready rises 58.5 to 60
+reference cycles (2.88 to 2.95 us) after pd falls. Data must be held low
+until the wake-up time has passed.
 
 3.3 Power-down during a search
 ------------------------------

@@ -258,6 +258,100 @@ notch, and about 11 mV of it remains at vctrl. It does not bear on the rows at
 does not move the wake-up figure. It does put sidebands near -35 dBc at
 +-40.66 MHz, which the spur model must report once it is built.
 
+4.5 Reference term of the two-in-five divider
+---------------------------------------------
+
+The divide-by-5 put q2 out directly, high for two ring cycles in five, so the
+XOR drove 0.196 vdd at 20.33 MHz into R1 and only the notch held it back,
+whose null moves with the wcs and bcs passives. div_b now comes from a half
+latch on q2: it falls with q2 and rises only at the first falling clock edge
+after q2 has fallen, so div is high for two and a half ring cycles. The latch
+is dynamic while the clock is high, and a PMOS on rst_b holds div_b high in
+reset, because the clock stops high in power-down. The duty is 49.66 to 49.85
+% and the 20.33 MHz term at R1 is 0.0017 to 0.0034 vdd (divider block bench,
+tt, slow, fast and both crossings), which leaves 0.013 to 0.052 mV at vctrl
+(filter bench, all corners).
+
+4.6 Injection pulse against the ring edge after the duty change
+---------------------------------------------------------------
+
+A 50 % divider locks the XOR at 90 degrees instead of about 110, which moved
+p0's falling edge at lock to 0.1 ns ahead of the reference edge with the
+divider on cell 4's tap (injection bench, tt, edge at 9.64 ns on a 9.76 ns
+period). The eleven-stage delay put the pulse 2.1 ns after the reference edge,
+where it moved the ring by less than 0.2 ps. No delay that starts on the
+reference edge reaches that edge short of a whole ring period. With the
+divider on cell 2's tap the edge comes two stage delays later, at 1.04 ns (tt)
+and 0.83 ns (slow), and one long-channel inverter (1.4u) replaces the eleven
+stages. The pulse centre then sits 0.44 ns ahead of p0's mid-supply crossing
+at tt, where the step is largest, and on it at slow (injection bench, tt and
+slow).
+
+4.7 Injection strength
+----------------------
+
+The 0.3u/0.13u injection device with a 158 ps pulse moved the ring by up to 83
+ps ahead and 75 ps back (injection bench, tt, first starved-both-edges ring).
+A long device cuts the current, but its channel charge is pushed into p0 at
+the pulse's rise and pulled back at its fall: at 0.15u/4u that charge turned
+the step negative just after p0's fall and gave -11 ps near p0's rise
+(injection bench, slow). The device is now 0.15u/2u with a pulse of three
+minimum inverters (113 ps at tt, 190 ps at slow), which gives 5.5 ps at tt and
+7.5 ps at slow.
+
+4.8 Pulse positions from the reach bench's frequency
+----------------------------------------------------
+
+The first sweep took the ring frequency from the band pick, which runs at a
+100 ps step limit and read the period 71 ps long against the 20 ps limit. The
+pulses then walked 0.26 ns per reference cycle instead of 0.61 ns and covered
+4 ns of the ring period (injection bench, tt). The bench now runs the ring
+free at the 20 ps limit first and places every pulse from its edges.
+
+4.9 Free-running period drift under the step
+--------------------------------------------
+
+The free period still changed by about 1.5 ps between 45 and 340 ns after
+release (injection bench, tt, ring with the 4.5 um fixed capacitor), so a step
+taken over five periods against the period measured before the first pulse
+read about 1.3 ps too large per period of window. Each step is now taken
+against the local period of the undisturbed edges on both sides of its pulse.
+A run with the pulses cut from the ring reads 0.04 to 0.17 ps, with one
+reading of 1.2 ps where a pulse edge forced short time steps during p0's rise,
+which sets the resolution of the bench at about 1 ps.
+
+4.10 Ripple at twice the reference with the transconductor load
+---------------------------------------------------------------
+
+With nine fine gates on vctrl the 40.66 MHz ripple was 11 mV. The real load is
+now ring_bias's input pair, which is much lighter, and the ripple is 17.5 to
+18.8 mV (filter bench, all corners) against an aim of 4 mV. A second twin-T at
+40.66 MHz would take it under the aim at every corner, but costs about 11
+degrees of lag at 2 MHz, so it is left to the loop model to judge against the
+phase margin.
+
+4.11 Injection bench run time
+-----------------------------
+
+The first injection bench carried the divider and the eleven-stage pulse
+generator through the whole sweep and took 408 s for the sweep alone (tt). The
+divider's delay and the locked phase now come from a short run of the divider,
+loop filter and pulse generator without the ring, the pulse generator has 18
+devices instead of 62, and the bench takes 210 to 230 s of CPU a corner.
+
+4.12 No operating point with ring_bias on vctrl at the slow corner
+-------------------------------------------------------------------
+
+Once ring_bias took the place of the nine fine gates on vctrl, the divider and
+power-down block benches stopped at the slow corner with "Transient op failed,
+timestep too small" (loop block benches, slow and slow at 1.32 V). After gmin
+and source stepping every node was NaN, while each part alone converged. The
+loop block and filter decks now go straight to gmin stepping (option
+noopiter), which converges at every corner and leaves the results at tt and
+fast unchanged. The injection bench's timing deck failed the same way at slow
+with mismatch seed 2. It now starts from zero with the supplies ramping (uic)
+and the loop filter precharged to vpre until the release.
+
 5 Combiner and match
 ====================
 

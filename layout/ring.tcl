@@ -471,7 +471,7 @@ proc draw_ring {} {
     foreach stage $ORDER slot {0 1 2 3 4 5 6 7 8} {
         dict set slot_of $stage $slot
         place_slot ring_cell $slot
-        if {$stage ni {0 4}} {place_slot ring_tap_dummy $slot}
+        if {$stage ni {0 2}} {place_slot ring_tap_dummy $slot}
     }
 
     # Enable and injection gates: run and inj on the end stages, rails elsewhere
@@ -526,7 +526,7 @@ proc draw_ring {} {
     foreach net {c0 c1 c2 c3 c4 nbias fine pbias} {
         pin $net m3 0.2 [expr {[gate_y $net] - 0.1}] 1.0 [expr {[gate_y $net] + 0.1}]
     }
-    foreach stage {0 4} {
+    foreach stage {0 2} {
         set x [slot_x [dict get $slot_of $stage] [line_x tap]]
         set y [n_y tap]
         pin tap$stage m4 [expr {$x - 0.1}] [expr {$y + 0.5}] [expr {$x + 0.1}] [expr {$y + 0.9}]

@@ -48,7 +48,7 @@ xn      y       a       vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.
 xin_p   clk_b   clk     vdd     vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xin_n   clk_b   clk     vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
-* clock driver for twelve TSPC gates
+* clock driver for thirteen clocked gates
 xck_p   clk_i   clk_b   vdd     vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 xck_n   clk_i   clk_b   vss     vss  sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 
@@ -68,8 +68,20 @@ xnr_pb  d1      q3      nr      vdd  sg13_lv_pmos w=0.8u l=0.13u as=0.232p ad=0.
 xnr_na  d1      q2      vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xnr_nb  d1      q3      vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
 
+* ----------------------------------------------------------------------------
+* Half-cycle stretch
+* ----------------------------------------------------------------------------
+* div_b falls with q2 and rises only on the first falling clock edge after q2
+* has fallen, so div is high for two and a half ring cycles out of five. The
+* high level of div_b is dynamic while clk_i is high (half a ring cycle at
+* most), and rst holds it high with the clock stopped.
+xst_pq  st      q2      vdd     vdd  sg13_lv_pmos w=1u   l=0.13u as=0.29p  ad=0.29p  ps=2.58u pd=2.58u $ stack of two, rise near the fall
+xst_pc  div_b   clk_i   st      vdd  sg13_lv_pmos w=1u   l=0.13u as=0.29p  ad=0.29p  ps=2.58u pd=2.58u
+xst_n   div_b   q2      vss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xst_r   div_b   rst_b   vdd     vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ q2 is low in reset, no fight
+xrst_b  rst     rst_b   vdd vss divider_inv
+
 * divided clock, and a separate copy for the pin
-xdiv_b  q2      div_b   vdd vss divider_inv
 xdiv_i  div_b   div_i   vdd vss divider_inv
 xdiv_o  div_b   div     vdd vss divider_inv
 
@@ -99,5 +111,6 @@ xo_n    xor     xnor    vss     vss  sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.
 xw_clk  clk_i   vss cparasitic c=4f
 xw_rst  rst     vss cparasitic c=3f
 xw_q2   q2      vss cparasitic c=2f
+xw_divb div_b   vss cparasitic c=2f
 xw_div  div_i   vss cparasitic c=2f
 .ends divider

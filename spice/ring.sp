@@ -2,8 +2,7 @@
 * ring.sp  Nine-stage starved ring with balanced taps
 * ----------------------------------------------------------------------------
 
-* ring ready
-.subckt ring nbias pbias fine run inj c4 c3 c2 c1 c0 p0 p1 p2 p3 p4 p5 p6 p7 p8 tap0 tap4 vdd vss
+.subckt ring nbias pbias fine run inj c4 c3 c2 c1 c0 p0 p1 p2 p3 p4 p5 p6 p7 p8 tap0 tap2 vdd vss
 
 * ----------------------------------------------------------------------------
 * Stages
@@ -26,10 +25,10 @@ x8      p7 p8 tap8 nbias fine pbias run run vss c4 c3 c2 c1 c0 vdd vss ring_cell
 * Each unused tap drives an input inverter like the divider and search taps
 xdn1    dummy1 tap1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xdp1    dummy1 tap1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-xdn2    dummy2 tap2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-xdp2    dummy2 tap2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xdn3    dummy3 tap3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xdp3    dummy3 tap3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
+xdn4    dummy4 tap4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+xdp4    dummy4 tap4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xdn5    dummy5 tap5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 xdp5    dummy5 tap5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
 xdn6    dummy6 tap6 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u

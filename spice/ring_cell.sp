@@ -39,7 +39,7 @@ xcfixed out   vss    cap_cmim w=2.55u l=2.55u
 * ----------------------------------------------------------------------------
 * Injection, hold and tap
 * ----------------------------------------------------------------------------
-xinj    out   inj    vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u  pd=1.18u
+xinj    out   inj    vss   vss  sg13_lv_nmos w=0.15u l=2u    ng=1 as=0.1005p ad=0.1005p ps=1.34u  pd=1.34u  $ about 5 ps of ring phase a pulse, short enough that its channel charge stays small
 xhold   out   hold_b vdd   vdd  sg13_lv_pmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u  pd=1.18u
 xtapp   tap   out    vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1 as=0.174p  ad=0.174p  ps=1.78u  pd=1.78u
 xtapn   tap   out    vss   vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1 as=0.087p  ad=0.087p  ps=1.18u  pd=1.18u

@@ -20,13 +20,13 @@ xglue ref data pd search rst_n ready
 * ============================================================================
 * Ring and loop
 * ============================================================================
-* The divider takes cell 4's tap and the search counter cell 0's. At lock
-* that puts p0's falling edge about 2.5 ns after the reference edge, where the
-* pulse generator's alignment delay places the injection pulse.
+* The divider takes cell 2's tap and the search counter cell 0's. At lock
+* that puts p0's falling edge about 1.0 ns after the reference edge (0.8 ns at
+* slow), where the single alignment inverter places the injection pulse.
 xbias  vctrl vpre run nbias pbias fine vdd vss ring_bias
-xring  nbias pbias fine run inj c4 c3 c2 c1 c0 p0 p1 p2 p3 p4 p5 p6 p7 p8 tap0 tap4 vdd vss ring
+xring  nbias pbias fine run inj c4 c3 c2 c1 c0 p0 p1 p2 p3 p4 p5 p6 p7 p8 tap0 tap2 vdd vss ring
 xpulse refl close inj vdd vss pulse_generator
-xdiv   tap4 close_b refl div xor vdd vss divider
+xdiv   tap2 close_b refl div xor vdd vss divider
 xloop  xor vctrl vpre close vdd vss loop_filter
 
 * ============================================================================

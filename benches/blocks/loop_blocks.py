@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop_blocks.py  Divider, pulse generator and loop filter benches
+# loop_blocks.py  Divider, pulse generator and power-down benches
 # ----------------------------------------------------------------------------
 import argparse
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -18,15 +17,11 @@ REF_FREQUENCY  = RING_FREQUENCY / 5
 RING_PERIOD    = 1 / RING_FREQUENCY
 REF_PERIOD     = 1 / REF_FREQUENCY
 
-# Locked XOR pattern as fractions of a reference period (div duty 2/5 at 90 deg)
-XOR_PULSES     = [(0.0, 0.3), (0.5, 0.7)]
-
-# vctrl load: nine fine-tune gates of the ring and the top-level wire
-FINE_W         = "1u"
-FINE_L         = "0.5u"
+# Gates that ring_bias drives in each of the nine cells, width and length (um)
+CELL_GATES     = {"nbias": ("n", 1.45, 0.5), "fine": ("n", 0.9, 0.5), "pbias": ("p", 5.2, 0.4)}
+CELL_COUNT     = 9
+BIAS_WIRE      = "10f"
 VCTRL_WIRE     = "8f"
-
-FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 
 # ----------------------------------------------------------------------------
@@ -69,28 +64,23 @@ def step_source(name, at, rising=True, edge=100e-12):
     return f"v{name} s{name} 0 pwl(0 {low} {at:.6e} {low} {at + edge:.6e} {high})"
 
 
-def xor_source(name, start, count, edge=100e-12):
-    """The locked XOR pattern as a PWL, from start for count reference periods."""
-    points = [(0.0, "0")]
-    for n in range(count):
-        for rise, fall in XOR_PULSES:
-            t_rise = start + (n + rise) * REF_PERIOD
-            t_fall = start + (n + fall) * REF_PERIOD
-            points += [(t_rise, "0"), (t_rise + edge, "{vdd}"),
-                       (t_fall, "{vdd}"), (t_fall + edge, "0")]
-    text = " ".join(f"{t:.6e} {v}" for t, v in points)
-    return f"v{name} s{name} 0 pwl({text})"
-
-
-def vctrl_load(node="vctrl"):
-    lines = [f"xload{k} 0 {node} 0 0 sg13_lv_nmos w={FINE_W} l={FINE_L} "
-             f"as=0.29p ad=0.29p ps=2.58u pd=2.58u" for k in range(9)]
-    lines.append(f"xw_vctrl {node} 0 cparasitic c={VCTRL_WIRE}")
+def vctrl_load(node="vctrl", vpre="vpre", supply="vdrv"):
+    """ring_bias on vctrl, its outputs loaded by the nine cells' starving gates."""
+    lines = [
+        "vrun_bias srun_bias 0 {vdd}",
+        "rrun_bias srun_bias run_bias 1k",
+        f"xbias {node} {vpre} run_bias nbias pbias fine {supply} 0 ring_bias",
+        f"xw_vctrl {node} 0 cparasitic c={VCTRL_WIRE}",
+    ]
+    # One device of the nine cells' total width for each net, the same gate
+    # area at a ninth of the cost.
+    for net, (kind, w, l) in CELL_GATES.items():
+        if kind == "n":
+            lines.append(nmos(f"load_{net}", "0", net, "0", "0", CELL_COUNT * w, l))
+        else:
+            lines.append(pmos(f"load_{net}", supply, net, supply, supply, CELL_COUNT * w, l))
+        lines.append(f"xw_{net} {net} 0 cparasitic c={BIAS_WIRE}")
     return "\n".join(lines)
-
-
-def figures(log):
-    return {name: float(value) for name, value in FIGURE.findall(log)}
 
 
 def report(prefix, values):
@@ -99,10 +89,15 @@ def report(prefix, values):
 
 
 def run_deck(name, title, body, control, blocks):
-    """Run one deck, its raw file named after the bench and corner."""
+    """Run one deck, its raw file named after the bench and corner.
+
+    The operating point goes straight to gmin stepping (noopiter), because
+    with ring_bias on vctrl the plain Newton start gives NaN at the slow
+    corner and the run stops.
+    """
     folder = spice.workdir("loop")
     tag = f"{name}_{spice.corner()['name']}"
-    control = control.replace("RAWFILE", f"{tag}.raw")
+    control = "option noopiter\n" + control.replace("RAWFILE", f"{tag}.raw")
     text = spice.deck(title, body, control, blocks=blocks)
     log = spice.run(text, folder, tag)
     return folder, tag, log
@@ -122,110 +117,6 @@ def tone(t, v, frequency, t0, t1, points=20000):
 
 
 # ----------------------------------------------------------------------------
-# Loop filter
-# ----------------------------------------------------------------------------
-
-FILTER_AC_FREQUENCIES = {"1meg": 1e6, "2meg": 2e6, "ref": REF_FREQUENCY, "ref2": 2 * REF_FREQUENCY}
-
-
-def filter_ac():
-    """Response from R1's input, since the switch only ever passes rail levels.
-
-    At a mid-rail bias the switch would add far more resistance than it does
-    in operation.
-    """
-    body = "\n".join([
-        "vsup vdd 0 {vdd}",
-        "vclose sclose 0 {vdd}",
-        "rclose sclose close 1k",
-        "vpre spre 0 {vdd/2}",
-        "rpre spre vpre 2.2meg",
-        "vxor sxor 0 dc {vdd/2} ac 1",
-        "rxor sxor xor 2k",
-        "xdut xor vctrl vpre close vdd 0 loop_filter",
-        vctrl_load(),
-    ])
-    lines = ["option method=gear reltol=1e-4",
-             "ac dec 400 100k 100meg",
-             "let gain = db(v(vctrl) / v(xdut.r1in))",
-             "let phase = ph(v(vctrl) / v(xdut.r1in))",
-             "let first = db(v(xdut.node1) / v(xdut.r1in))"]
-    for label, f in FILTER_AC_FREQUENCIES.items():
-        lines.append(f"meas ac mag_{label} find gain at={f:.6e}")
-        lines.append(f"meas ac phase_{label} find phase at={f:.6e}")
-    lines.append(f"meas ac node1_ref find first at={REF_FREQUENCY:.6e}")
-    lines.append("meas ac pole_hz when gain=-3.0103 fall=1")
-    lines.append("meas ac null_db min gain from=5meg to=60meg")
-    _, _, log = run_deck("filter_ac", "loop filter ac bench", body, "\n".join(lines), ["loop_filter"])
-    found = figures(log)
-    values = {}
-    for label in FILTER_AC_FREQUENCIES:
-        values[f"mag_db_{label}"] = found[f"mag_{label}"]
-        values[f"phase_deg_{label}"] = np.degrees(found[f"phase_{label}"])
-    values["notch_db"] = found["mag_ref"] - found["node1_ref"]
-    values["pole_mhz"] = found["pole_hz"] / 1e6
-    null = re.search(r"null_db\s*=\s*\S+\s+at=\s*(\S+)", log)
-    values["null_mhz"] = float(null.group(1)) / 1e6
-    return values
-
-
-def filter_tran():
-    close_at = 300e-9
-    periods = 60
-    stop = close_at + periods * REF_PERIOD
-    body = "\n".join([
-        "vsup vdd 0 {vdd}",
-        "vdrv vdrv 0 {vdd}",
-        "vpre spre 0 {vdd/2}",
-        "rpre spre vpre 25k",
-        step_source("close", close_at),
-        driver("close", "close", "sclose"),
-        xor_source("xor", close_at, periods + 1),
-        driver("xor", "xor", "sxor", wn=1.0, wp=2.0),
-        "xdut xor vctrl vpre close vdd 0 loop_filter",
-        vctrl_load(),
-    ])
-    control = "\n".join([
-        "option method=gear reltol=1e-4",
-        f"tran 20p {stop:.6e} 0 50p uic",
-        "set filetype=binary",
-        "write RAWFILE v(vctrl) v(xdut.node1) v(xdut.r1in) v(xdut.low) v(vpre)",
-    ])
-    folder, tag, _ = run_deck("filter_tran", "loop filter precharge and ripple bench", body, control,
-                              ["loop_filter"])
-    names = ["v(vctrl)", "v(xdut.node1)", "v(xdut.r1in)", "v(xdut.low)", "v(vpre)"]
-    waves = rawfile.read(folder / f"{tag}.raw", names=names)
-    t = waves["time"]
-    vdd = spice.corner()["vdd"]
-
-    # Precharge: last entry of every held node into 1 % of vdd/2
-    target = vdd / 2
-    settle = 0.0
-    before = t < close_at
-    for name in names[:4]:
-        error = np.abs(waves[name][before] - target)
-        outside = np.nonzero(error > 0.01 * target)[0]
-        if outside.size == 0:
-            continue
-        if outside[-1] == error.size - 1:
-            raise measure.MeasurementError(f"{name} not precharged by the close edge")
-        settle = max(settle, t[before][outside[-1] + 1])
-
-    # Ripple over the last ten reference periods
-    t1 = stop
-    t0 = stop - 10 * REF_PERIOD
-    v = waves["v(vctrl)"]
-    inside = (t >= t0) & (t <= t1)
-    return {
-        "precharge_ns": settle * 1e9,
-        "vctrl_mean_v": float(np.mean(v[inside])),
-        "ripple_pp_mv": float(np.ptp(v[inside]) * 1e3),
-        "ripple_ref_mv": tone(t, v, REF_FREQUENCY, t0, t1) * 1e3,
-        "ripple_ref2_mv": tone(t, v, 2 * REF_FREQUENCY, t0, t1) * 1e3,
-    }
-
-
-# ----------------------------------------------------------------------------
 # Divider
 # ----------------------------------------------------------------------------
 
@@ -236,7 +127,7 @@ def divider_body(clk_source, ref_source, rst_source):
         "vpre spre 0 {vdd/2}",
         "rpre spre vpre 2.2meg",
         clk_source,
-        driver("clk", "clk", "sclk"),
+        driver("clk", "clk", "sclk", wn=0.3, wp=0.6),
         "xw_clk clk 0 cparasitic c=3f",
         ref_source,
         driver("ref", "ref", "sref", wn=1.0, wp=2.0),
@@ -252,6 +143,20 @@ def divider_body(clk_source, ref_source, rst_source):
         "xfilter xor vctrl vpre close vdrv 0 loop_filter",
         vctrl_load(),
     ])
+
+
+def divider_periods(div_rise, div_fall, period, name):
+    """Ring cycles and duty of every whole divider period."""
+    counts, duties = [], []
+    for start, end in zip(div_rise[:-1], div_rise[1:]):
+        falls = div_fall[(div_fall > start) & (div_fall < end)]
+        if falls.size != 1:
+            raise measure.MeasurementError(f"{name}: {falls.size} falling div edges in one period")
+        counts.append(int(round((end - start) / period)))
+        duties.append((falls[0] - start) / (end - start))
+    if len(counts) < 3:
+        raise measure.MeasurementError(f"{name}: only {len(counts)} whole divider periods")
+    return np.array(counts), np.array(duties)
 
 
 def divider_start(ratio=1.0, held=False, lead=0.25):
@@ -271,14 +176,16 @@ def divider_start(ratio=1.0, held=False, lead=0.25):
         clk = (f"vclk sclk 0 pulse(0 {{vdd}} {0.5 * period:.6e} 100p 100p "
                f"{period / 2 - 100e-12:.6e} {period:.6e})")
     first_edge = release + lead * period
-    # ref rises 1.5 ring cycles before the first div edge, the locked phase
+
+    # ref leads the first div edge by a quarter of its period, the locked phase
     ref_period = 5 * period
-    ref_delay = (first_edge + period) - 1.5 * period
+    ref_delay = (first_edge + period) - ref_period / 4
     ref_delay -= ref_period * np.floor(ref_delay / ref_period)
     ref = pulse_source("ref", ref_delay, ref_period / 2, ref_period)
     rst = step_source("rst", release - 100e-12, rising=False)
     body = divider_body(clk, ref, rst)
-    names = ["v(clk)", "v(rst)", "v(div)", "v(xdut.q1)", "v(xdut.q2)", "v(xdut.q3)", "v(xor)", "i(vsup)"]
+    names = ["v(clk)", "v(rst)", "v(div)", "v(xdut.q1)", "v(xdut.q2)", "v(xdut.q3)", "v(xor)",
+             "v(xfilter.r1in)", "i(vsup)"]
     control = "\n".join([
         "option method=gear reltol=1e-4",
         f"tran 10p {stop:.6e} 0 50p",
@@ -286,7 +193,7 @@ def divider_start(ratio=1.0, held=False, lead=0.25):
         "write RAWFILE " + " ".join(names),
     ])
     tag = f"divider_start_{ratio:g}{'_held' if held else ''}_{lead:g}"
-    folder, tag, _ = run_deck(tag, "divider start bench", body, control, ["divider", "loop_filter"])
+    folder, tag, _ = run_deck(tag, "divider start bench", body, control, ["divider", "loop_filter", "ring_bias"])
     waves = rawfile.read(folder / f"{tag}.raw", names=names)
     t = waves["time"]
     vdd = spice.corner()["vdd"]
@@ -302,10 +209,8 @@ def divider_start(ratio=1.0, held=False, lead=0.25):
     div_fall = measure.crossings(t, waves["v(div)"], half, rising=False)
     early = div_rise[div_rise < release]
     div_rise = div_rise[div_rise > release]
-    div_fall = div_fall[div_fall > div_rise[0]]
     first = int(np.count_nonzero(clk_edges < div_rise[0]))
-    counts = np.round(np.diff(div_rise) / period).astype(int)
-    widths = div_fall[:counts.size] - div_rise[:counts.size]
+    counts, duties = divider_periods(div_rise, div_fall, period, tag)
     values = {
         "state_before_release": int(state, 2),
         "div_edges_in_reset": int(early.size),
@@ -314,12 +219,22 @@ def divider_start(ratio=1.0, held=False, lead=0.25):
         "rst_to_clk_ps": (clk_edges[0] - rst_fall) * 1e12,
         "division_min": int(counts.min()),
         "division_max": int(counts.max()),
-        "duty": float(np.mean(widths) / (5 * period)),
+        "duty": float(np.mean(duties)),
+        "duty_first": float(duties[0]),
+        "duty_error_max_pct": float(np.max(np.abs(duties - 0.5)) * 100),
     }
+
+    # XOR content at R1 over the last four reference periods
     if ratio == 1.0 and not held and lead == 0.25:
         t1 = stop
-        t0 = t1 - 2 * ref_period
-        values["supply_ua"] = measure.mean_current_ua(t, -waves["i(vsup)"], t0, t1)
+        t0 = t1 - 4 * ref_period
+        r1in = waves["v(xfilter.r1in)"]
+        values["xor_mean_v"] = window_mean(t, r1in, t0, t1)
+        values["xor_ref_mv"] = tone(t, r1in, 1 / ref_period, t0, t1) * 1e3
+        values["xor_ref2_mv"] = tone(t, r1in, 2 / ref_period, t0, t1) * 1e3
+        values["xor_ref_over_vdd"] = values["xor_ref_mv"] / 1e3 / vdd
+        values["xor_ref2_over_vdd"] = values["xor_ref2_mv"] / 1e3 / vdd
+        values["supply_ua"] = measure.mean_current_ua(t, -waves["i(vsup)"], t1 - 2 * ref_period, t1)
     return values
 
 
@@ -343,7 +258,7 @@ def divider_phase():
         "write RAWFILE " + " ".join(names),
     ])
     folder, tag, _ = run_deck("divider_phase", "divider phase detector bench", body, control,
-                            ["divider", "loop_filter"])
+                            ["divider", "loop_filter", "ring_bias"])
     waves = rawfile.read(folder / f"{tag}.raw", names=names)
     t = waves["time"]
     vdd = spice.corner()["vdd"]
@@ -402,7 +317,8 @@ def divider_recovery():
 # Pulse generator
 # ----------------------------------------------------------------------------
 
-ALIGNMENT_STAGES = 11
+# Cell 0 of the ring as the pulse generator's load, held static
+INJECTION_LOAD = "xcell 0 cell cell_tap 0 0 0 0 vdrv inj 0 0 0 0 0 vdrv 0 ring_cell"
 
 
 def pulse():
@@ -419,18 +335,17 @@ def pulse():
         driver("en", "en", "sen"),
         "xw_en en 0 cparasitic c=15f",
         "xdut ref en inj vdd 0 pulse_generator",
-        nmos("inj_gate", "ring0", "inj", "0", "0", 0.3),
-        "rring0 vdrv ring0 20k",
+        INJECTION_LOAD,
         "xw_inj inj 0 cparasitic c=5f",
     ])
-    names = ["v(ref)", "v(en)", "v(inj)", "v(xdut.ref_b)", f"v(xdut.al{ALIGNMENT_STAGES})", "i(vsup)"]
+    names = ["v(ref)", "v(en)", "v(inj)", "v(xdut.edge)", "i(vsup)"]
     control = "\n".join([
         "option method=gear reltol=1e-4",
         f"tran 5p {stop:.6e} 0 20p",
         "set filetype=binary",
         "write RAWFILE " + " ".join(names),
     ])
-    folder, tag, _ = run_deck("pulse", "pulse generator bench", body, control, ["pulse_generator"])
+    folder, tag, _ = run_deck("pulse", "pulse generator bench", body, control, ["pulse_generator", "ring_cell"])
     waves = rawfile.read(folder / f"{tag}.raw", names=names)
     t = waves["time"]
     vdd = spice.corner()["vdd"]
@@ -442,14 +357,12 @@ def pulse():
     inj_rise = measure.crossings(t, inj, half)
     inj_fall = measure.crossings(t, inj, half, rising=False)
     inj_fall = inj_fall[inj_fall > inj_rise[0]]
-    widths = inj_fall[:inj_rise.size] - inj_rise[:inj_fall.size]
-    delays = []
-    for edge in inj_rise:
-        earlier = ref_rise[ref_rise < edge]
-        delays.append(edge - earlier[-1])
-    chain_in = measure.crossings(t, waves["v(xdut.ref_b)"], half, rising=False)
-    chain_out = measure.crossings(t, waves[f"v(xdut.al{ALIGNMENT_STAGES})"], half, rising=False)
-    chain = [out - chain_in[chain_in < out][-1] for out in chain_out if np.any(chain_in < out)]
+    count = min(inj_rise.size, inj_fall.size)
+    widths = inj_fall[:count] - inj_rise[:count]
+    centres = 0.5 * (inj_fall[:count] + inj_rise[:count])
+    delays = [centre - ref_rise[ref_rise < centre][-1] for centre in centres]
+    edge_rise = measure.crossings(t, waves["v(xdut.edge)"], half)
+    edge_delays = [edge - ref_rise[ref_rise < edge][-1] for edge in edge_rise if np.any(ref_rise < edge)]
     t0 = ref_rise[-2]
     t1 = ref_rise[-1]
     return {
@@ -459,7 +372,7 @@ def pulse():
         "width_ps": float(np.mean(widths) * 1e12),
         "inj_peak_v": float(inj[~before].max()),
         "alignment_ns": float(np.mean(delays) * 1e9),
-        "stage_ps": float(np.mean(chain) / ALIGNMENT_STAGES * 1e12),
+        "alignment_delay_ps": float(np.mean(edge_delays) * 1e12),
         "supply_ua": measure.mean_current_ua(t, -waves["i(vsup)"], t0, t1),
     }
 
@@ -489,8 +402,7 @@ def powerdown():
         "xfilter xor vctrl vpre close vdd_filter 0 loop_filter",
         vctrl_load(),
         "xpulse ref close inj vdd_pulse 0 pulse_generator",
-        nmos("inj_gate", "ring0", "inj", "0", "0", 0.3),
-        "rring0 vdrv ring0 20k",
+        INJECTION_LOAD,
     ])
     names = ["i(vsup_div)", "i(vsup_pulse)", "i(vsup_filter)", "v(vpre)", "v(xor)"]
     control = "\n".join([
@@ -500,7 +412,7 @@ def powerdown():
         "write RAWFILE " + " ".join(names),
     ])
     folder, tag, _ = run_deck("powerdown", "loop blocks power-down bench", body, control,
-                              ["divider", "loop_filter", "pulse_generator"])
+                              ["divider", "loop_filter", "pulse_generator", "ring_bias", "ring_cell"])
     waves = rawfile.read(folder / f"{tag}.raw", names=names)
     t = waves["time"]
     t0, t1 = stop - 100e-9, stop
@@ -526,8 +438,6 @@ BENCHES = {
     "divider_recovery": divider_recovery,
     "divider_range": divider_range,
     "divider_phase": divider_phase,
-    "filter_ac": filter_ac,
-    "filter_tran": filter_tran,
 }
 
 
