@@ -109,7 +109,10 @@ acosim      [d_lclk d_ring d_rst d_pd d_search]
 +           [d_c4 d_c3 d_c2 d_c1 d_c0 d_ready d_searching d_park d_window] band_search_rtl
 abridge_out [d_c4 d_c3 d_c2 d_c1 d_c0 d_ready d_searching d_park d_window]
 +           [code_l4 code_l3 code_l2 code_l1 code_l0 ready_l searching_l park_l window_l] bridge_out
-.model bridge_in  adc_bridge in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=10p fall_delay=10p
+* Between in_low and in_high the bridge gives an unknown, and Verilog takes both
+* 0 to x and x to 1 as rising edges, so a time step inside that band counted a
+* clock edge twice. Both thresholds sit at vdd/2 to avoid it.
+.model bridge_in  adc_bridge in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=10p fall_delay=10p
 .model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2}
 + t_rise=100p t_fall=100p input_load=1f
 .model band_search_rtl d_cosim simulation="ivlng" sim_args=["band_search.vvp"] delay=10p

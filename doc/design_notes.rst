@@ -55,6 +55,18 @@ stopped at slow with 'timestep too small' 1.75 ns after pd fell, while
 vdd_core came back under the early clock edge. rshunt did not help, so that
 bench runs at reltol 1e-4.
 
+1.5 Clock edges counted twice through the bridge
+------------------------------------------------
+
+The first whole-circuit search at slow kept code 6, three codes slow, with the
+ring 6.6 % under its target (search bench, slow), and three of its six count
+windows lasted 15 reference cycles instead of 16. The adc_bridge gives an
+unknown between its thresholds, then 0.45 and 0.55 vdd, and Verilog takes
+both 0 to x and x to 1 as rising edges, so a time step that landed inside that
+band clocked the band search twice. Three slow 2 ns ramps through such a
+bridge were counted as six by an Icarus counter, and as three with both
+thresholds at vdd/2, which the benches now use.
+
 2 Glue
 ======
 

@@ -27,7 +27,7 @@ BENCHES = {
 }
 EXTRACTED = spice.ROOT / "build/extracted/ring.spice"
 FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s*[= ]\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
-WORKERS = 4
+WORKERS = int(os.environ.get("CROSSING_WORKERS", "4"))
 
 
 def run(bench, crossing, out):
