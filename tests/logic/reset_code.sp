@@ -23,7 +23,7 @@ acosim      [d_ref d_ring d_rst d_pd d_search]
 +           [d_c4 d_c3 d_c2 d_c1 d_c0 d_ready d_searching d_park d_window] band_search_rtl
 abridge_out [d_c4 d_c3 d_c2 d_c1 d_c0 d_ready d_searching d_park d_window]
 +           [c4 c3 c2 c1 c0 ready searching park window] bridge_out
-.model bridge_in  adc_bridge in_low=0.54 in_high=0.66 rise_delay=10p fall_delay=10p
+.model bridge_in  adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
 .model bridge_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6
 + t_rise=100p t_fall=100p input_load=1f
 .model band_search_rtl d_cosim simulation="ivlng" sim_args=["band_search.vvp"] delay=10p
