@@ -99,9 +99,10 @@ code and the next release wakes with it.
 4 Characteristics
 =================
 
-The figures below are from the schematic with estimated wire loads, run by
-the benches named beside them in the sign-off run of 2026-12-21. No block is
-drawn yet, and the loop and spur model is not built.
+The figures below come from the CI run of 2026-12-22, run by the benches
+named beside them. The ring is drawn and extracted (capacitance only), and the
+other blocks are schematics with estimated wire loads. The loop and spur model
+is not built, so no figure comes from a model.
 
 .. list-table::
    :header-rows: 1
@@ -110,33 +111,88 @@ drawn yet, and the loop and spur model is not built.
      - Condition
      - Value
      - Limit
-     - Source
+     - Bench
+   * - Wake-up from release to lock
+     - data low, tt / slow / fast
+     - 1.96 / 2.21 / 1.65 us
+     - at most 3 us
+     - transmit
+   * - Carrier error
+     - two leading ones, tt / slow / fast
+     - 180 / 65 / 258 ppm
+     - at most 100 ppm, not met
+     - transmit
+   * - Output power into 50 ohms
+     - carrier on, tt / slow / fast
+     - -14.17 / -17.06 / -13.99 dBm
+     - at least -18 dBm
+     - transmit
+   * - Active supply current
+     - data high, 1.2 V, 27 C, tt
+     - 481 uA
+     - at most 540 uA
+     - transmit
+   * - OOK bit errors
+     - 3 Mb/s, 1 1 0 1, tt
+     - 0
+     - 0
+     - transmit
    * - Power-down current
      - ff, 1.32 V, 85 C, reference running, data high
-     - 1.406 uA
+     - 1.70 uA
      - at most 2 uA
-     - powerdown bench
-   * - Fine reach, vctrl 0.25 to 0.75 vdd
-     - tt, slow, fast at the searched code
-     - -8.38 / +8.84 %, -5.37 / +4.64 %, -12.01 / +17.77 %
-     - +-4 % or more
-     - reach bench
+     - powerdown
+   * - Reference sidebands
+     - +-20.33 MHz, 667 ns window, tt / slow / fast
+     - 64.8 / 66.1 / 60.4 dBc
+     - at least 35 dBc (transistors)
+     - transmit
+   * - Sidebands at +-40.66 MHz
+     - 667 ns window, tt / slow / fast
+     - 29.5 / 32.3 / 29.4 dBc
+     - aim 45 dBc
+     - transmit
+   * - Ring-rate sidebands
+     - +-101.65 MHz, 667 ns window, tt / slow / fast
+     - 35.7 / 35.0 / 34.4 dBc
+     - 
+     - transmit
+   * - Search residual
+     - code kept, tt / slow / fast
+     - +0.17 / -0.65 / +0.13 %
+     - within +-2.7 %
+     - search
+   * - Fine reach
+     - vctrl 0.25 to 0.75 vdd, tt / slow / fast
+     - -5.2/+5.5, -4.2/+4.3, -6.2/+7.4 %
+     - +-4 % or wider
+     - reach
    * - Kvco
-     - tt, slow, fast
-     - 32.1, 21.1, 53.1 MHz/V
-     -
-     - reach bench
-   * - Ring power-down current
-     - fast
-     - 0.19 uA
-     -
-     - reach bench
-   * - Combiner output power into 50 ohms
-     - tt, slow, fast, ideal nine-phase drive
-     - -12.04, -16.93, -10.65 dBm
-     - at least -18 dBm
-     - combiner block bench
+     - tt / slow / fast
+     - 34.7 / 33.3 / 38.0 %/V
+     - 
+     - reach
+   * - Largest injection step
+     - tt, five seeds
+     - 4.2 to 4.8 ps
+     - at most 10 ps
+     - injection
+   * - Branch-pulse spacing spread
+     - tt, five seeds
+     - 14.2 to 18.2 ps
+     - at most 3.3 ps, not met
+     - ring_mismatch
 
-The whole-circuit figures (wake-up time, carrier error, output power, supply
-current and OOK bit errors) are not measured yet. One run of the transmit
-bench needs more than the 90 minutes its time limit allows.
+The drawn ring measures 129.6 by 27.8 um, with the nine stages in folded,
+mirrored slices (doc/ring_layout.png).
+
+5 Limits of use
+===============
+
+The first release after power-on must follow a search, whose stiff divider
+sets vpre, because the power-down vpre divider needs microseconds to charge
+the loop filter from zero. A search request must be low for at least 51.2 ns
+after pd falls or after its previous high, then high for at least 51.2 ns.
+The retained code is not corrected for a supply or temperature change after
+the search (a code found at 1.32 V may lie beyond the fine reach at 1.08 V),
+so a new search is needed after such a change.

@@ -32,20 +32,20 @@ high, and every node settles on its own before the first release.
 1.3 Whole-circuit run time
 --------------------------
 
-The first transmit runs at a 100 ps step limit had not finished after 95
-minutes of CPU at tt and fast (transmit, tt and fast), against the 25 minutes
-asked of the bench. A profile of 100 ns of the whole circuit gives about 30 s
-with the ring running and the carrier off, and about 100 s with the carrier
-on, where the combiner's edges hold the step near 28 ps. Looser tolerances
-were tried on the combiner block bench: reltol 2e-3 read the output power
-1.9 dB low and reltol 3e-3 2.9 dB low against a 20 ps, reltol 1e-4 run, and
-trapezoidal integration, though accurate, doubled the carrier-on cost. The
-bench now runs gear at reltol 1e-3 with a 150 ps limit, carries three ones in
-its pattern and starts power-down just after the search. It still needs more
-than 90 minutes a corner (6.9 us of the bench with no search had not finished
-after 80 minutes at tt), so its time limit stops it and its rows stay on the
-pending list, not measured. The
-next step is fewer devices in the carrier path and in the static blocks.
+The first transmit runs had not finished after 95 minutes of CPU at a 100 ps
+step limit (transmit, tt and fast), because every deck with a d_cosim device
+ran with trtol cut to 1. With xtrtol at 7, gear at reltol 1e-3 and a 20 ps
+limit, a profile of 400 ns of the whole circuit at tt took 39 s of CPU per
+100 ns at 2.6 Newton iterations a time point, 85 % of it in device loading,
+so the run time is the device count times the time points. The pulse
+generator went from 62 to 18 devices and the combiner from 91 to 66, and the
+whole circuit now holds 453 MOS. In the CI run of 2026-12-22, with nine
+whole-circuit runs on eight cores, transmit took 2006, 2016 and 2124 s at tt,
+slow and fast (33 to 35 minutes), and the extracted-ring transmit 2062 s,
+against the 30 minutes asked. The search bench took 1422, 1210 and 1618 s. At
+a 150 ps limit it rejected 29 % of its time steps at the ring edges and ran
+30 % slower than at 60 ps, which it now uses. Both benches have a 50 minute
+limit, and the run time stays on the pending list.
 
 1.4 reltol of the power-up run
 ------------------------------
@@ -438,6 +438,30 @@ The ring alone gives 2.8 to 7.3 ps, more from the 0.13 um switching pair than
 from the starving devices. A 2.4u/4.8u buffer at 0.5 um, with the ring's fixed
 MIM reduced to keep the node load, gives 3.2 to 7.1 ps. Not fixed yet.
 
+5.9 Carrier error with data on
+------------------------------
+
+The carrier error over the two leading ones is 180, 65 and 258 ppm at tt,
+slow and fast, against the 100 ppm row (transmit, CI run of 2026-12-22). The
+ring's period averaged over one reference cycle holds within 100 ppm before
+data rises, jumps by 0.18 % as the carrier turns on, and the loop pulls it
+back over about 1 us while vctrl moves by 37 mV (transmit waveforms, tt). The
+667 ns window therefore still holds the recovery. The path by which the
+carrier moves the ring (the reference branch on nbias, the buffers' Miller
+load, or the current source's kick) is not found yet, so the row stays on
+the pending list.
+
+5.10 Window spread from the extraction
+--------------------------------------
+
+With the schematic ring the nine windows agreed within 0.8 ps (combiner block
+bench, tt). With the extracted ring and no mismatch they spread by 10, 15, 14
+and 24 ps at the four crossings (combiner block bench, crossings). The nodes
+carry 21.9 to 23.6 fF of wiring, and nodes on neighbouring metal rows couple
+with phase relations that differ from node to node. This adds to the
+mismatch spread of 14.2 to 18.2 ps (ring_mismatch, five seeds, tt) that the
+ring-rate spur row of the model must judge.
+
 6 Ring layout
 =============
 
@@ -586,3 +610,54 @@ drops for the settle and rises again in CLEAR.
 ready rose 64 cycles (3.15 us) after release. The lock counter now starts at 2
 and ready rises 58.5 to 60 cycles (2.88 to 2.95 us) after pd falls, and 59
 cycles after a search ends.
+
+8 Crossings
+===========
+
+The block benches ran once at the crossings of the specification's ranges,
+outside the sign-off, with the extracted ring (scripts/crossings.py, and the
+divider block bench for the two supply crossings). Every block worked at
+every crossing. The table below gives the figures that bear on a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - Reach down / up (%)
+     - Edge balance (%)
+     - Output power (dBm)
+     - Pad trough (V)
+   * - ss, -20 C, 1.32 V, wcs
+     - 24
+     - -5.25 / +5.70
+     - +5.8
+     - -12.97
+     - 0.547
+   * - ff, 85 C, 1.08 V, bcs
+     - 12
+     - -5.56 / +6.08
+     - -6.8
+     - -17.19
+     - 0.604
+   * - ff, 85 C, 1.32 V, wcs
+     - 21
+     - -6.25 / +7.45
+     - -7.4
+     - -15.98
+     - 0.776
+   * - ss, -20 C, 1.08 V, bcs
+     - 5
+     - -4.19 / +4.30
+     - +4.5
+     - -16.55
+     - 0.565
+
+The output power is from the combiner block bench with vctrl held at vdd/2,
+so the carrier sits up to 2.3 % off the tank, and is lower than the locked
+circuit's. ff hot at 1.08 V gives the lowest power of the four, -17.19 dBm,
+inside the -18 dBm row but under the -17.5 dBm the plan aims for, and its
+largest bank step near the pick is 4.0 % (reach bench). The divider divided
+by five with a duty within 0.3 % of half at ss cold 1.32 V and ff hot 1.08 V
+(divider block bench). The power-up bench of the glue and the logic cells was
+not run at the crossings.
