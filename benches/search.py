@@ -40,14 +40,7 @@ def body(vdd):
 
 
 def control():
-    return f"""option method=gear reltol=1e-3 rshunt=1e12
-set xtrtol=7
-save {" ".join(SAVED)}
-tran 1n {STOP:.4e} 0 {MAX_STEP:.3e}
-rusage
-set filetype=binary
-write search.raw
-"""
+    return transmit.control(SAVED, STOP, MAX_STEP, "search")
 
 
 def code_at(data, vdd, index):
@@ -94,9 +87,7 @@ def main():
     print(f"search_residual_pct = {residual:.4g}")
     print(f"code_offset = {found - expected}")
     print(f"windows = {len(windows)}")
-    cpu = [line for line in log.splitlines() if "Total analysis time" in line]
-    if cpu:
-        print(f"analysis_s = {float(cpu[-1].split('=')[1]):.1f}")
+    transmit.print_analysis_time(log)
 
 
 if __name__ == "__main__":

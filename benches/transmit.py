@@ -119,15 +119,22 @@ abridge_out [d_c4 d_c3 d_c2 d_c1 d_c0 d_ready d_searching d_park d_window]
 """
 
 
-def control():
+def control(saved=SAVED, stop=STOP, max_step=MAX_STEP, name="transmit"):
     return f"""option method=gear reltol=1e-3 rshunt=1e12
 set xtrtol=7
-save {" ".join(SAVED)}
-tran 1n {STOP:.4e} 0 {MAX_STEP:.3e}
+save {" ".join(saved)}
+tran 1n {stop:.4e} 0 {max_step:.3e}
 rusage
 set filetype=binary
-write transmit.raw
+write {name}.raw
 """
+
+
+def print_analysis_time(log):
+    """The run's CPU time as ngspice's rusage reports it."""
+    cpu = [line for line in log.splitlines() if "Total analysis time" in line]
+    if cpu:
+        print(f"analysis_s = {float(cpu[-1].split('=')[1]):.1f}")
 
 
 # ============================================================================
@@ -198,9 +205,7 @@ def main():
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    cpu = [line for line in log.splitlines() if "Total analysis time" in line]
-    if cpu:
-        print(f"analysis_s = {float(cpu[-1].split('=')[1]):.1f}")
+    print_analysis_time(log)
     if divide_errors:
         raise measure.MeasurementError(f"the divider missed its count of five in {divide_errors} "
                                        "reference cycles")
