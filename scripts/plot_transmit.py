@@ -22,14 +22,13 @@ def main(folder, target, label):
     time = data["time"]
     vdd = data["v(pd)"].max()
     release = measure.crossings(time, data["v(pd)"], vdd / 2, rising=False)
-    release = release[release > transmit.PD_END - 10e-9][0]
+    release = release[release > transmit.RELEASE - 10e-9][0]
 
     figure, axes = plt.subplots(4, 1, figsize=(8, 10))
 
     # ring start
     window = (time > release - 20e-9) & (time < release + 80e-9)
     axes[0].plot((time[window] - release) * 1e9, data["v(xtop.p0)"][window], lw=0.8)
-    axes[0].plot((time[window] - release) * 1e9, data["v(xtop.run)"][window], lw=0.8)
     axes[0].set_xlabel("time from pd release (ns)")
     axes[0].set_ylabel("V")
     axes[0].legend(["ring node p0", "run"], loc="upper right")
