@@ -31,7 +31,7 @@ def main(folder, target, label):
     axes[0].plot((time[window] - release) * 1e9, data["v(xtop.p0)"][window], lw=0.8)
     axes[0].set_xlabel("time from pd release (ns)")
     axes[0].set_ylabel("V")
-    axes[0].legend(["ring node p0", "run"], loc="upper right")
+    axes[0].legend(["ring node p0"], loc="upper right")
 
     # averaged ring period
     edges = measure.crossings(time, data["v(xtop.p0)"], vdd / 2)
