@@ -442,14 +442,16 @@ MIM reduced to keep the node load, gives 3.2 to 7.1 ps. Not fixed yet.
 ------------------------------
 
 The carrier error over the two leading ones is 180, 65 and 258 ppm at tt,
-slow and fast, against the 100 ppm row (transmit, CI run of 2026-12-22). The
-ring's period averaged over one reference cycle holds within 100 ppm before
-data rises, jumps by 0.18 % as the carrier turns on, and the loop pulls it
-back over about 1 us while vctrl moves by 37 mV (transmit waveforms, tt). The
-667 ns window therefore still holds the recovery. The path by which the
-carrier moves the ring (the reference branch on nbias, the buffers' Miller
-load, or the current source's kick) is not found yet, so the row stays on
-the pending list.
+slow and fast, against the 100 ppm row (transmit, CI run of 2026-12-22). Per
+ring period the error holds within about 30 ppm before data rises. As the
+carrier turns on the ring slows by 0.27 % for about 50 ns, and the loop then
+rings at about 2.5 MHz, from -1760 to +810 to -470 ppm in 50 ns averages,
+for more than a microsecond (transmit waveforms, tt). The 667 ns window
+therefore averages part of the ringing. Two things are left to do: find the
+path by which the carrier's turn-on moves the ring (the reference branch on
+nbias and the buffers' load are the suspects), and damp the loop, whose
+filter was drawn for 14 MHz/V against the 35 %/V (about 35 MHz/V) of the
+present ring. The row stays on the pending list.
 
 5.10 Window spread from the extraction
 --------------------------------------
