@@ -42,7 +42,8 @@ generator went from 62 to 18 devices and the combiner from 91 to 66, and the
 whole circuit now holds 453 MOS. In the CI run of 2026-12-22, with nine
 whole-circuit runs on eight cores, transmit took 2006, 2016 and 2124 s at tt,
 slow and fast (33 to 35 minutes), and the extracted-ring transmit 2062 s,
-against the 30 minutes asked. The search bench took 1422, 1210 and 1618 s. At
+against the 30 minutes asked, and 2104 to 2248 s in the second CI run that
+day. The search bench took 1422, 1210 and 1618 s, and 1260 to 1711 s. At
 a 150 ps limit it rejected 29 % of its time steps at the ring edges and ran
 30 % slower than at 60 ps, which it now uses. Both benches have a 50 minute
 limit, and the run time stays on the pending list.

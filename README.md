@@ -55,19 +55,18 @@ prints.
 | Injection lock range (ppm), five seeds | at least 40 | 85.7 to 97.4 |  |  | extracted ring | injection |
 | Branch-pulse spacing spread (ps), five seeds | at most 3.3 | 14.2 to 18.2 |  |  | extracted ring | ring_mismatch, not met (pending) |
 
-All figures above are from the CI run of 2026-12-22 (a clean clone, `bash
-.ci/run`, 39 minutes on 8 cores). ring.toml ended SIGNOFF PASS (DRC, LVS,
-extraction, the extracted wake-up row and the layout fault). wadil.toml ended
-SIGNOFF FAIL, only because the carrier-error row was missed there before it
-stood in `signoff/pending`; every other failing item was already listed. The supply current at slow and fast is
+All figures above are from the CI runs of 2026-12-22 (clean clones, `bash
+.ci/run`, 39 and 41 minutes on 8 cores), which gave the same figures. In the
+second, ring.toml ended SIGNOFF PASS (DRC, LVS, extraction, the extracted
+wake-up row and the layout fault) and wadil.toml SIGNOFF OPEN. The supply current at slow and fast is
 printed for information, since the row holds at tt. The reference, ring-rate
 and phase-margin rows and the model's agreement belong to the loop and spur
 model, which is not built, and the band search's bench and flow rows are not
 built either. Both stand in `signoff/pending`, and so does the carrier error,
 which misses its row at tt and fast (design notes, section 5.9).
 
-One whole-circuit transmit run took 33 to 35 CPU minutes a corner and one
-search run 20 to 27 in that CI run, with nine such runs sharing eight cores,
+One whole-circuit transmit run took 33 to 37 CPU minutes a corner and one
+search run 20 to 29 in those CI runs, with nine such runs sharing eight cores,
 against the 30 minutes asked of them. Each runs gear at reltol 1e-3, the
 transmit bench with a 20 ps step limit and the search bench with 60 ps.
 
