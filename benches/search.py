@@ -3,7 +3,6 @@
 # search.py  Whole-circuit band search from reset
 # ----------------------------------------------------------------------------
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -53,14 +52,8 @@ def main():
     folder = spice.workdir("search")
 
     expected, _, _ = reach.pick_code(vdd, folder)
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "band_search.vvp"),
-                    str(spice.ROOT / "rtl/band_search.sv")], check=True)
-
-    text = spice.deck("Wadil band search bench", body(vdd), control(),
-                      includes=["spice/ring.sp", "spice/wadil.sp", "benches/board.sp"],
-                      kit_cells=True)
-    log = spice.run(text, folder, "search")
-    data = rawfile.read(folder / "search.raw", names=SAVED)
+    log, data = transmit.whole_circuit_run(folder, "search", "Wadil band search bench",
+                                           body(vdd), control(), SAVED)
     time = data["time"]
 
     # The search must have ended, and the code it keeps drives the bank after it

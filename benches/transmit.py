@@ -137,6 +137,17 @@ def print_analysis_time(log):
         print(f"analysis_s = {float(cpu[-1].split('=')[1]):.1f}")
 
 
+def whole_circuit_run(folder, name, title, deck_body, deck_control, saved, rtl_options=()):
+    """Elaborate the band search RTL for d_cosim, run the whole circuit, read its raw file."""
+    subprocess.run(["iverilog", "-g2012", *rtl_options, "-o", str(folder / "band_search.vvp"),
+                    str(spice.ROOT / "rtl/band_search.sv")], check=True)
+    text = spice.deck(title, deck_body, deck_control,
+                      includes=["spice/ring.sp", "spice/wadil.sp", "benches/board.sp"],
+                      kit_cells=True)
+    log = spice.run(text, folder, name)
+    return log, rawfile.read(folder / f"{name}.raw", names=saved)
+
+
 # ============================================================================
 # Measurement
 # ============================================================================
@@ -147,15 +158,8 @@ def main():
 
     # Band code by the search's rule from a ring pre-run, set as the register's reset code
     code, _, _ = reach.pick_code(vdd, folder)
-    subprocess.run(["iverilog", "-g2012", f"-Pband_search.RESET_CODE={code}",
-                    "-o", str(folder / "band_search.vvp"), str(spice.ROOT / "rtl/band_search.sv")],
-                   check=True)
-
-    text = spice.deck("Wadil transmit bench", body(vdd), control(),
-                      includes=["spice/ring.sp", "spice/wadil.sp", "benches/board.sp"],
-                      kit_cells=True)
-    log = spice.run(text, folder, "transmit")
-    data = rawfile.read(folder / "transmit.raw", names=SAVED)
+    log, data = whole_circuit_run(folder, "transmit", "Wadil transmit bench", body(vdd), control(),
+                                  SAVED, [f"-Pband_search.RESET_CODE={code}"])
     time = data["time"]
 
     # Start from the power-down steady state
