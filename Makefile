@@ -21,6 +21,11 @@ build/logic/band_search.vvp: rtl/band_search.sv
 
 logic: build/logic/band_search_cells.sp
 
+.PHONY: search_flow
+
+search_flow:
+	bash scripts/search_flow.sh
+
 build/logic/typical.lib: $(LIBERTY)
 	mkdir -p build/logic
 	cp $< $@

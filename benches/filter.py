@@ -92,13 +92,16 @@ def transfer():
         "let ratio = v(vctrl) / v(xdut.r1in)",
         "let gain = db(ratio)",
         "let phase = 180 / pi * cph(ratio)",
+        "let drop = gain - gain[0]",
     ]
     names = []
     for label, frequency in AC_POINTS.items():
         lines.append(f"meas ac mag_{label} find gain at={frequency:.6e}")
         lines.append(f"meas ac phase_{label} find phase at={frequency:.6e}")
         names += [f"mag_{label}", f"phase_{label}"]
-    lines.append("meas ac pole_hz when gain=-3.0103 fall=1")
+    # the divider to mid-supply passes only part of R1's input, so the pole is
+    # taken 3 dB under the gain at the lowest frequency
+    lines.append("meas ac pole_hz when drop=-3.0103 fall=1")
     lines.append(f"meas ac null_db min gain from={NULL_SPAN[0]:.4e} to={NULL_SPAN[1]:.4e}")
     names += ["pole_hz", "null_db"]
     _, _, log = run("transfer", body, "\n".join(lines))

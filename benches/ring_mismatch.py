@@ -52,7 +52,7 @@ def ring_and_combiner(vdd, code, den_source):
         "",
         "xbias  vctrl vpre run nbias pbias fine vring 0 ring_bias",
         f"xring  nbias pbias fine run inj c4 c3 c2 c1 c0 {phases} tap0 tap2 vring 0 ring",
-        f"xdut   {phases} den rf nbias vsup 0 combiner",
+        f"xdut   {phases} den run rf nbias vsup 0 combiner",
         "xboard rf load vcoil 0 board",
     ]
     text = "\n".join(lines) + "\n"

@@ -365,6 +365,23 @@ fast unchanged. The injection bench's timing deck failed the same way at slow
 with mismatch seed 2. It now starts from zero with the supplies ramping (uic)
 and the loop filter precharged to vpre until the release.
 
+4.13 Loop gain against the filter's lag
+---------------------------------------
+
+With the whole XOR swing on R1, the loop crossed near 2 MHz, where C1 and the
+twin-T lag by over 60 degrees, so the margin was about 27 degrees (linear
+estimate from the reach and filter benches) and the loop rang after every
+disturbance. A lag-lead filter reached only about 50 degrees with a 4 pF
+capacitor and settled more slowly. R1 now feeds node1 against a switched
+rhigh divider to mid-supply, which passes 0.45 of the XOR at tt, 0.51 at
+slow and 0.37 at fast (filter bench, DC gain -6.9, -5.8 and -8.6 dB). The
+loop bench gives 54.2 degrees at 1.12 MHz at tt with the extracted ring,
+and 50.2 and 57.0 degrees at slow and fast with the schematic ring. The
+40.66 MHz ripple fell from 18.8 to 13.3 mV at tt, and wake-up fell to 0.83,
+1.30 and 0.68 us at tt, slow and fast (transmit runs of 2026-12-22 outside
+CI). The divider draws about 2.8 uA with the loop closed and none in
+power-down.
+
 5 Combiner and match
 ====================
 
@@ -442,17 +459,17 @@ MIM reduced to keep the node load, gives 3.2 to 7.1 ps. Not fixed yet.
 5.9 Carrier error with data on
 ------------------------------
 
-The carrier error over the two leading ones is 180, 65 and 258 ppm at tt,
-slow and fast, against the 100 ppm row (transmit, CI run of 2026-12-22). Per
-ring period the error holds within about 30 ppm before data rises. As the
-carrier turns on the ring slows by 0.27 % for about 50 ns, and the loop then
-rings at about 2.5 MHz, from -1760 to +810 to -470 ppm in 50 ns averages,
-for more than a microsecond (transmit waveforms, tt). The 667 ns window
-therefore averages part of the ringing. Two things are left to do: find the
-path by which the carrier's turn-on moves the ring (the reference branch on
-nbias and the buffers' load are the suspects), and damp the loop, whose
-filter was drawn for 14 MHz/V against the 35 %/V (about 35 MHz/V) of the
-present ring. The row stays on the pending list.
+The carrier error over the two leading ones was 180, 65 and 258 ppm at tt,
+slow and fast against the 100 ppm row (transmit, CI run of 2026-12-22). Two
+causes were found. The combiner's reference branch was switched by den, and
+its gate charge pulled nbias down 10 mV at every carrier turn-on, which
+slowed the ring by 1.1 % for one period and 137 ps in all (ring and combiner
+with a den step, vctrl held, tt). The branch now runs with run, and the same
+step moves the ring by 0.3 ps. The loop then rang that phase out at about
+2 MHz for over a microsecond, because it had 27 degrees of phase margin
+(note 4.13). With both repairs the carrier error is 40.8, 59.1 and 17.4 ppm
+at tt, slow and fast, with the extracted ring (transmit runs of 2026-12-22
+outside CI, one corner a run).
 
 5.10 Window spread from the extraction
 --------------------------------------
@@ -614,6 +631,25 @@ ready rose 64 cycles (3.15 us) after release. The lock counter now starts at 2
 and ready rises 58.5 to 60 cycles (2.88 to 2.95 us) after pd falls, and 59
 cycles after a search ends.
 
+7.7 Stock flow
+--------------
+
+The band search is taken through the kit's stock OpenROAD flow by
+scripts/search_flow.sh (flow/search/config.mk), with a 105 by 102 um core in
+a 145 um die, and the flow repairs it at the slow and fast Liberty corners.
+ring_clk is constrained at 5 ns, because the counter is clocked at every
+trial code of a search and code 0 at the fast corner runs at 170.5 MHz
+(reach bench). The count crosses to the reference domain on paths held to
+20 ns, since it is read one reference cycle after the window closes. With
+the flow's cluster settings the clock root drove 16 leaf buffers against the
+Liberty fanout limit of 8, so the tree is built with a 10 um branch-point
+buffer distance. Single runs outside CI gave no route violation and slacks
+of 0.396 ns at slow and 0.138 ns at fast with a 5 % derate (607 cells, about
+2.2 CPU minutes on two cores). The timing reports also show that the counter
+clear is released on the same reference edge that opens the window, so the
+first gated ring edge can fall inside the counter's recovery time. This is
+listed as pending.
+
 8 Crossings
 ===========
 
@@ -662,5 +698,7 @@ circuit's. ff hot at 1.08 V gives the lowest power of the four, -17.19 dBm,
 inside the -18 dBm row but under the -17.5 dBm the plan aims for, and its
 largest bank step near the pick is 4.0 % (reach bench). The divider divided
 by five with a duty within 0.3 % of half at ss cold 1.32 V and ff hot 1.08 V
-(divider block bench). The power-up bench of the glue and the logic cells was
-not run at the crossings.
+(divider block bench). The power-up bench of the glue and the logic cells ran at every crossing
+with no failure and no undefined point, and the filter bench ran there with
+the divider to mid-supply (null 16.1 to 24.1 MHz, 40.66 MHz ripple 10.4 to
+15.4 mV) (scripts/crossings.py, 2026-12-22).

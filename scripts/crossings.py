@@ -24,6 +24,7 @@ BENCHES = {
     "reach":    "benches/reach.py",
     "combiner": "benches/blocks/combiner_bench.py",
     "powerup":  "benches/blocks/powerup.py",
+    "filter":   "benches/filter.py",
 }
 EXTRACTED = spice.ROOT / "build/extracted/ring.spice"
 FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s*[= ]\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")

@@ -34,7 +34,7 @@ xbot stack first  source vss sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.5
 * ----------------------------------------------------------------------------
 * Combiner
 * ----------------------------------------------------------------------------
-.subckt combiner p0 p1 p2 p3 p4 p5 p6 p7 p8 den rf nbias vdd vss
+.subckt combiner p0 p1 p2 p3 p4 p5 p6 p7 p8 den run rf nbias vdd vss
 
 * phases
 xph0 p0 g0 vdd vss combiner_phase
@@ -64,9 +64,13 @@ xbr8 tail g8 g0 source vss combiner_branch
 * nbias sits between 0.96 and 1.01 V at the three corners, so a long device on
 * it carries 8.0, 7.6 and 7.1 uA at tt, slow and fast (operating point of
 * ring_bias and the combiner with one branch held on). In power-down nbias
-* rises to vdd and den is low, which opens the reference branch.
+* rises to vdd and run is low, which opens the reference branch. The branch
+* runs with the ring, not with den: switched by den, its gate charge pulled
+* nbias down 10 mV at every carrier turn-on and slowed the ring by 1.1 % for
+* a period (137 ps of ring phase), which the loop then rang out for over a
+* microsecond (design notes, carrier error).
 xref     mirror nbias  refsrc vss sg13_lv_nmos w=0.3u  l=3.6u  as=0.087p  ad=0.087p  ps=1.18u pd=1.18u $ long for little process and temperature spread
-xrefen   refsrc den    vss    vss sg13_lv_nmos w=0.5u  l=0.13u as=0.145p  ad=0.145p  ps=1.58u pd=1.58u
+xrefen   refsrc run    vss    vss sg13_lv_nmos w=0.5u  l=0.13u as=0.145p  ad=0.145p  ps=1.58u pd=1.58u
 xmirror  mirror mirror vdd    vdd sg13_lv_pmos w=4u    l=0.5u  as=1.16p   ad=1.16p   ps=8.58u pd=8.58u $ wide, drain headroom for xref at slow
 xcopy    vref   mirror vdd    vdd sg13_lv_pmos w=4u    l=0.5u  as=1.16p   ad=1.16p   ps=8.58u pd=8.58u
 xreplica vref   vref   repmid vss sg13_lv_nmos w=1.06u l=0.2u  as=0.307p  ad=0.307p  ps=2.7u  pd=2.7u  $ a 34th of the current source, stacked like it
@@ -103,6 +107,7 @@ xcas     rf     vdd    tail   vss sg13_lv_nmos w=16u   l=0.13u ng=4 as=3.48p ad=
 * Wire loads
 * ----------------------------------------------------------------------------
 xwden    den    vss cparasitic c=10f $ from the glue
+xwrun    run    vss cparasitic c=10f $ from the glue
 xwnbias  nbias  vss cparasitic c=10f $ from the ring bias
 xwtail   tail   vss cparasitic c=30f $ nine branch drains
 xwsource source vss cparasitic c=30f $ nine branch sources

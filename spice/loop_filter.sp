@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* loop_filter.sp  RC pole and twin-T notch with precharge
+* loop_filter.sp  Pole, divider and twin-T notch with precharge
 * ----------------------------------------------------------------------------
 
 .subckt loop_filter xor vctrl vpre close vdd vss
@@ -20,13 +20,22 @@ xin_n   xor     close   r1in    vss  sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.
 xin_p   xor     close_b r1in    vdd  sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * ============================================================================
-* Pole
+* Pole and loop gain
 * ============================================================================
-* R1 is 100 kohm so the XOR drive current stays near 3 uA. C1 is 0.25 pF,
-* because with the twin-T beside it the lag at 1 MHz is 45 deg at the slow
-* corner. A larger C1 buys ripple margin only at the cost of phase margin.
-xr1     r1in   node1  vss rppd w=0.5u l=194.6u
+* R1 and the switched divider to mid-supply pass 0.45 of the XOR to node1 at
+* tt, so the loop crosses near 1.1 MHz with 54 to 64 deg of margin at the
+* three corners (hand analysis from the reach and filter benches). With the
+* whole XOR swing it crossed near 2 MHz with 27 deg, and rang for over a
+* microsecond. The divider is rhigh, whose fall with heat and bcs lowers the
+* share to 0.37 at fast, where Kvco and the XOR swing are largest, and raises
+* it to 0.51 at slow. Its halves match each other, because their ratio sets
+* where node1 rests.
+xr1     r1in   node1  vss rppd w=0.5u l=262.2u
 xc1     node1  vss    cap_cmim w=12.86u l=12.86u
+xrup    up     node1  vss rhigh w=0.5u l=67.3u
+xrdn    node1  dn     vss rhigh w=0.5u l=67.3u
+xsw_up  up     close_b vdd  vdd  sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
+xsw_dn  dn     close   vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
 
 * ============================================================================
 * Twin-T notch
@@ -60,7 +69,9 @@ xpr_p3  vpre    close   vctrl   vdd  sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p
 * Wire loads
 * ============================================================================
 xw_r1in  r1in   vss cparasitic c=2f
-xw_node1 node1  vss cparasitic c=4f
+xw_node1 node1  vss cparasitic c=6f
+xw_up    up     vss cparasitic c=1f
+xw_dn    dn     vss cparasitic c=1f
 xw_low   low    vss cparasitic c=3f
 xw_high  high   vss cparasitic c=2f
 xw_vpre  vpre   vss cparasitic c=4f

@@ -32,7 +32,7 @@ xloop  xor vctrl vpre close vdd vss loop_filter
 * ============================================================================
 * Output
 * ============================================================================
-xcomb  p0 p1 p2 p3 p4 p5 p6 p7 p8 den rf nbias vdd vss combiner
+xcomb  p0 p1 p2 p3 p4 p5 p6 p7 p8 den run rf nbias vdd vss combiner
 
 * ============================================================================
 * Wire loads between blocks

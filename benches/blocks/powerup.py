@@ -51,7 +51,7 @@ QUIET   = ["searching_l", "park_l", "window_l", "ready_l", "xlogic.start"]
 # power-down.
 LOADS = {
     "refl":    "12f",    # pulse generator input and divider clock
-    "run":     "15f",    # bias footer, closing cell enable and park device
+    "run":     "27f",    # bias footer, closing cell enable, park device, combiner reference and its run
     "close":   "12f",    # loop-filter switches and the pulse generator enable
     "close_b": "12f",    # loop-filter switches and the divider reset
     "den":     "13f",    # combiner enable gates and their run
