@@ -100,3 +100,67 @@ def test_reset_code_through_cosim(tmp_path):
         code = sum(int(bit) << (4 - n) for n, bit in enumerate(bits[:5]))
         assert code == PRESET_CODE, f"code {code} at {at * 1e9:.0f} ns"
         assert not bits[5:].any(), f"ready, searching, park or window high at {at * 1e9:.0f} ns"
+
+
+# ============================================================================
+# search_logic bench on broken runs
+# ============================================================================
+# The bench runs from a copy of the tree, with the RTL or the testbench
+# swapped for a small stand-in, and must fail whenever its figures cannot be
+# read.
+SEARCH_BENCH = ROOT / "benches" / "search_logic.py"
+
+STAND_IN = """`timescale 1ns / 1ps
+module search_logic_tb;
+    initial begin
+{lines}
+        $finish;
+    end
+endmodule
+"""
+
+
+def search_bench_copy(tmp_path, rtl=None, lines=None):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "benches" / "logic").mkdir(parents=True)
+    shutil.copy(SEARCH_BENCH, tmp_path / "benches")
+    (tmp_path / "rtl" / "band_search.sv").write_text(rtl if rtl is not None else RTL.read_text())
+    bench = tmp_path / "benches" / "logic" / "search_logic_tb.sv"
+    if lines is None:
+        shutil.copy(ROOT / "benches" / "logic" / "search_logic_tb.sv", bench)
+    else:
+        bench.write_text(STAND_IN.format(lines="\n".join(f'        $display("{line}");' for line in lines)))
+    return subprocess.run([tool("python3"), str(tmp_path / "benches" / "search_logic.py")],
+                          capture_output=True, text=True, timeout=RUN_LIMIT_S,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")})
+
+
+def test_search_bench_fails_on_compile_error(tmp_path):
+    run = search_bench_copy(tmp_path, rtl=RTL.read_text().replace("endmodule", "endmodul", 1))
+    assert run.returncode != 0
+    assert "failures =" not in run.stdout
+
+
+def test_search_bench_fails_on_missing_figure(tmp_path):
+    run = search_bench_copy(tmp_path, lines=["failures = 0"])
+    assert run.returncode != 0
+    assert "unknown_outputs" in run.stderr
+
+
+def test_search_bench_fails_on_unparsed_figure(tmp_path):
+    run = search_bench_copy(tmp_path, lines=["failures = x", "unknown_outputs = 0"])
+    assert run.returncode != 0
+
+
+def test_search_bench_fails_on_unknown_line(tmp_path):
+    run = search_bench_copy(tmp_path, lines=["failures = 0", "unknown_outputs = 0", "done"])
+    assert run.returncode != 0
+
+
+def test_search_bench_passes_failed_checks_on(tmp_path):
+    # failed checks are for the sign-off to judge, so the run itself succeeds
+    run = search_bench_copy(tmp_path, lines=["miss: 1.000 ns code 3, nearest 4",
+                                             "failures = 3", "unknown_outputs = 7"])
+    assert run.returncode == 0, run.stderr
+    assert figure("failures", run.stdout) == 3
+    assert figure("unknown_outputs", run.stdout) == 7
