@@ -5,11 +5,15 @@
 import pathlib
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from benches import loop as loop_bench  # noqa: E402
 from benches import reach  # noqa: E402
-from wadil import measure, rawfile, spice  # noqa: E402
+from wadil import measure, model, rawfile, spice  # noqa: E402
 
 # ============================================================================
 # Timeline
@@ -19,6 +23,8 @@ REF_PERIOD    = 1 / REF_FREQUENCY
 BIT_TIME      = 1 / 3e6
 PATTERN       = [1, 1, 0, 1]
 OFFSETS       = [20.33e6, 40.66e6, 101.65e6]
+
+REF_FIRST     = 10e-9 + 50e-12                 # first rising reference crossing
 
 RESET_LOW     = 5e-9
 RESET_HIGH    = 50e-9
@@ -33,7 +39,9 @@ VPRE_BAND     = 0.01
 # Step control. Gear at reltol 1e-3 with a 20 ps limit holds the ring period
 # averaged over one reference cycle within 0.6 ps and the output power within
 # 0.25 dB of a tight reference, and keeps the TSPC divider from skipping a
-# state (at 150 ps it divided by four).
+# state (at 150 ps it divided by four). The KLU solver took 244 s against 271 s
+# for the default sparse one over the first 0.6 us of this deck at tt, with
+# the same time points.
 MAX_STEP      = 20e-12
 
 # The run starts from an operating point at full supply with pd high and the
@@ -45,7 +53,7 @@ MAX_STEP      = 20e-12
 PRECHARGED    = ["xtop.vctrl", "xtop.vpre", "xtop.xloop.r1in", "xtop.xloop.node1", "xtop.xloop.low"]
 
 SAVED = ["v(load)", "v(rf)", "v(xtop.xcomb.tail)", "i(vsupply)", "v(pd)", "v(xtop.p0)",
-         "v(xtop.tap2)", "v(xtop.div)", "v(xtop.vctrl)", "v(xtop.vpre)"]
+         "v(xtop.tap2)", "v(xtop.div)", "v(xtop.vctrl)", "v(xtop.vpre)", "v(xtop.inj)"]
 
 
 def pwl(points, vdd, start=0):
@@ -120,7 +128,7 @@ abridge_out [d_c4 d_c3 d_c2 d_c1 d_c0 d_ready d_searching d_park d_window]
 
 
 def control(saved=SAVED, stop=STOP, max_step=MAX_STEP, name="transmit"):
-    return f"""option method=gear reltol=1e-3 rshunt=1e12
+    return f"""option method=gear reltol=1e-3 rshunt=1e12 klu
 set xtrtol=7
 save {" ".join(saved)}
 tran 1n {stop:.4e} 0 {max_step:.3e}
@@ -149,6 +157,32 @@ def whole_circuit_run(folder, name, title, deck_body, deck_control, saved, rtl_o
 
 
 # ============================================================================
+# Model wake-up
+# ============================================================================
+def divider_phase(edges):
+    """Divider rising edges against the reference's rising edges (s, in [0, T))."""
+    return (np.asarray(edges) - REF_FIRST) % REF_PERIOD
+
+
+def start_lag(time, div, vdd, release, settled_lag):
+    """The divider's first edge after release, against where it settles, in the model's lag.
+
+    Delays from the reference pin to the XOR fall out of the difference, so
+    the settled lag of the model is added back to place it on the model's
+    scale.
+    """
+    edges = measure.crossings(time, div, vdd / 2)
+    first = edges[edges > release]
+    tail = edges[(edges > DATA_START - 1e-6) & (edges < DATA_START)]
+    if first.size == 0 or tail.size < 5:
+        raise measure.MeasurementError("too few divider edges to place the model's start")
+    turn = np.exp(2j * np.pi * divider_phase(tail) / REF_PERIOD)
+    settled = np.angle(np.mean(turn)) * REF_PERIOD / (2 * np.pi)
+    lag = (divider_phase(first[0]) - settled + REF_PERIOD / 2) % REF_PERIOD - REF_PERIOD / 2
+    return lag + settled_lag
+
+
+# ============================================================================
 # Measurement
 # ============================================================================
 def main():
@@ -158,8 +192,14 @@ def main():
 
     # Band code by the search's rule from a ring pre-run, set as the register's reset code
     code, _, _ = reach.pick_code(vdd, folder)
-    log, data = whole_circuit_run(folder, "transmit", "Wadil transmit bench", body(vdd), control(),
-                                  SAVED, [f"-Pband_search.RESET_CODE={code}"])
+
+    # The model's block runs go alongside the whole-circuit run, one ngspice each
+    (folder / "model").mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(loop_bench.block_loop, vdd, folder / "model")
+        log, data = whole_circuit_run(folder, "transmit", "Wadil transmit bench", body(vdd), control(),
+                                      SAVED, [f"-Pband_search.RESET_CODE={code}"])
+        loop, _, _ = blocks.result()
     time = data["time"]
 
     # Start from the power-down steady state
@@ -188,6 +228,10 @@ def main():
     trough = measure.trough(time, data["v(rf)"], first, last)
     cascode = measure.peak(time, data["v(rf)"] - data["v(xtop.xcomb.tail)"], first, last)
 
+    # Model wake-up from the block runs, started where the divider starts here
+    lag = start_lag(time, data["v(xtop.div)"], vdd, release, model.settled(loop).lag)
+    modelled = model.wakeup_time(model.transient(loop, loop_bench.WAKEUP_CYCLES, lag), loop.ref_period)
+
     # OOK bits from the load envelope
     decided = measure.bit_decisions(time, data["v(load)"], DATA_START, BIT_TIME, len(PATTERN))
     errors = measure.bit_errors(decided, PATTERN)
@@ -196,6 +240,9 @@ def main():
         ("band_code", code),
         ("vctrl_at_release_v", vctrl),
         ("wakeup_us", wakeup * 1e6),
+        ("model_wakeup_us", modelled * 1e6),
+        ("model_start_lag_ns", lag * 1e9),
+        ("wakeup_error_pct", 100 * abs(modelled / wakeup - 1)),
         ("divide_errors", divide_errors),
         ("carrier_error_ppm", abs(error)),
         ("pout_dbm", power),
@@ -218,6 +265,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasurementError, rawfile.RawFileError, OSError) as error:
+    except (spice.SimulationError, measure.MeasurementError, rawfile.RawFileError, model.ModelError,
+            OSError) as error:
         print(f"transmit: {error}", file=sys.stderr)
         sys.exit(1)
