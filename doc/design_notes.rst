@@ -466,9 +466,9 @@ its gate charge pulled nbias down 10 mV at every carrier turn-on, which
 slowed the ring by 1.1 % for one period and 137 ps in all (ring and combiner
 with a den step, vctrl held, tt). The branch now runs with run, and the same
 step moves the ring by 0.3 ps. It draws about 8 uA whenever the ring runs,
-with data low too, which the active-current row (data high) already held. The loop then rang that phase out at about
-2 MHz for over a microsecond, because it had 27 degrees of phase margin
-(note 4.13). With both repairs the carrier error is 40.8, 59.1 and 17.4 ppm
+with data low too, which the active-current row (data high) already held.
+The loop then rang that phase out at about 2 MHz for over a microsecond,
+because it had 27 degrees of phase margin (note 4.13). With both repairs the carrier error is 40.8, 59.1 and 17.4 ppm
 at tt, slow and fast, with the extracted ring (transmit runs of 2026-12-22
 outside CI, one corner a run).
 
