@@ -20,8 +20,8 @@ RELEASE       = 100e-9
 # search must be low for a reference cycle after pd falls, then high for one
 SEARCH_START  = 180e-9
 SEARCH_WIDTH  = 150e-9
-# synchroniser, settle, six windows of clear, count and read, and the park
-SEARCH_CYCLES = 3 + 8 + 6 * 18 + 2
+# synchroniser, settle, six windows of clear, release, count and read, and the park
+SEARCH_CYCLES = 3 + 8 + 6 * 19 + 2
 STOP          = SEARCH_START + (SEARCH_CYCLES + 5) * REF_PERIOD
 
 # The search only counts ring cycles against steps of up to 3 % with the

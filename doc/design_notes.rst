@@ -646,10 +646,28 @@ the flow's cluster settings the clock root drove 16 leaf buffers against the
 Liberty fanout limit of 8, so the tree is built with a 10 um branch-point
 buffer distance. Single runs outside CI gave no route violation and slacks
 of 0.396 ns at slow and 0.138 ns at fast with a 5 % derate (607 cells, about
-2.2 CPU minutes on two cores). The timing reports also show that the counter
-clear is released on the same reference edge that opens the window, so the
-first gated ring edge can fall inside the counter's recovery time. This is
-listed as pending.
+2.2 CPU minutes on two cores).
+
+7.8 Counter clear released before the window
+--------------------------------------------
+
+The counter clear was released on the reference edge that opened the
+window. The first gated ring edge can follow the window's rise at once, and
+the clear reached the counter 0.63 ns after that edge at slow against 0.26 to
+0.37 ns of recovery time (stock flow timing reports), so a count could come
+out one low. The clear is now released one reference cycle before the window
+opens. A window comes every 19 reference cycles instead of 18, the first 10
+cycles after searching rises, and a search of six windows holds searching for
+124 cycles (6.10 us) instead of 118, which is over the 6 us that the plan
+gives for the search. The count rule, the tie rule and the timing of ready
+are unchanged. The clear now reaches the counter 0.67 ns after its edge at
+slow and 0.29 ns at fast, against recovery times of 0.27 and 0.10 ns, with
+48 ns left before the window opens (search_flow, 2026-12-22, routed netlist at
+the slow and fast Liberty corners, the clear path timed on its own). The logic
+bench checks that every window opens at least a reference cycle after the
+clear is released, and gave 1548 failures on the old RTL and none on the new.
+The whole-circuit search at tt then gave code 19, a residual of +0.17 % and a
+code offset of 1, from a tie at a count of 80 (search, tt, 1312 s).
 
 8 Crossings
 ===========

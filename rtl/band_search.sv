@@ -42,6 +42,7 @@ module band_core (
     localparam logic [2:0] COUNT  = 3'd3;
     localparam logic [2:0] READ   = 3'd4;
     localparam logic [2:0] PARKED = 3'd5;
+    localparam logic [2:0] ARM    = 3'd6;
 
     // ------------------------------------------------------------------------
     // Ring-clock counter
@@ -132,12 +133,19 @@ module band_core (
                     end
                 end
 
-                // counter cleared for one cycle, then the window opens
+                // The clear is released one cycle before the window opens,
+                // because the first gated ring edge can follow the window's
+                // rise at once and would fall inside the counter's recovery
+                // time.
                 CLEAR: begin
-                    state       <= COUNT;
-                    cycles      <= '0;
+                    state       <= ARM;
                     count_clear <= 1'b0;
-                    window      <= 1'b1;
+                end
+
+                ARM: begin
+                    state  <= COUNT;
+                    cycles <= '0;
+                    window <= 1'b1;
                 end
 
                 COUNT: begin

@@ -14,8 +14,8 @@ module search_logic_tb;
     localparam real        TOLERANCE     = 0.01;              // ns, edges sit on a 1 ps grid
     localparam int         TARGET_COUNT  = 80;
     localparam int         WINDOW_CYCLES = 16;
-    localparam int         WINDOW_PITCH  = 18;                // clear, count and read
-    localparam int         FIRST_WINDOW  = 9;                 // cycles after searching rises
+    localparam int         WINDOW_PITCH  = 19;                // clear, release, count and read
+    localparam int         FIRST_WINDOW  = 10;                // cycles after searching rises
     localparam int         PARK_CYCLES   = 2;
     localparam int         SIX_WINDOWS   = 8 + 6 * WINDOW_PITCH + PARK_CYCLES;
     localparam int         FIVE_WINDOWS  = 8 + 5 * WINDOW_PITCH + PARK_CYCLES;
@@ -215,6 +215,9 @@ module search_logic_tb;
     real window_rise [8];
     real window_fall [8];
     int  windows_seen   = 0;
+    real clear_rose     = -1.0;
+    real clear_fell     = -1.0;
+    real window_closed  = -1.0;
 
     always @(posedge searching) searching_rose = $realtime;
     always @(negedge searching) searching_fell = $realtime;
@@ -222,13 +225,25 @@ module search_logic_tb;
     always @(negedge park)      park_fell      = $realtime;
     always @(posedge ready)     ready_rose     = $realtime;
 
+    always @(posedge dut.core.count_clear) clear_rose = $realtime;
+    always @(negedge dut.core.count_clear) clear_fell = $realtime;
+
+    // The counter must be cleared after the last window closed and released
+    // a whole reference cycle before the next one opens, because the first
+    // gated ring edge can follow the window's rise at once and would fall
+    // inside the counter's recovery time.
     always @(posedge window) begin
+        if (clear_rose < window_closed || clear_rose < searching_rose || clear_fell < clear_rose
+            || $realtime - clear_fell < REF_PERIOD - TOLERANCE)
+            miss($sformatf("window %0d opened %0.3f cycles after the counter clear was released",
+                           windows_seen, ($realtime - clear_fell) / REF_PERIOD));
         if (windows_seen < 8)
             window_rise[windows_seen] = $realtime;
         windows_seen++;
     end
 
     always @(negedge window) begin
+        window_closed = $realtime;
         if (windows_seen >= 1 && windows_seen <= 8)
             window_fall[windows_seen - 1] = $realtime;
     end
@@ -536,7 +551,11 @@ module search_logic_tb;
 
         // pd or rst_n ends the search before the commit
         if (abort != 0) begin
-            #(origin + abort_at * REF_PERIOD - $realtime);
+            // a negative delay would wait for ever in Icarus
+            if (origin + abort_at * REF_PERIOD <= $realtime)
+                miss($sformatf("%s: bench error, abort at %0.3f cycles is already past", label, abort_at));
+            else
+                #(origin + abort_at * REF_PERIOD - $realtime);
             if (!searching)
                 miss($sformatf("%s: search over before the abort", label));
             settle();
@@ -767,7 +786,7 @@ module search_logic_tb;
             sloped_bank(fraction() * 31.0, 0.018 + 0.017 * fraction());
             power_down();
             search_case($sformatf("pd abort %0d", n), MIN_PULSE + fraction() * REF_PERIOD, MIN_PULSE,
-                        1, draw(SIX_WINDOWS) + 0.2 + 0.6 * fraction());
+                        1, 1 + draw(SIX_WINDOWS - 1) + 0.2 + 0.6 * fraction());
             power_down();
             stay_awake(draw(8));
         end
@@ -780,7 +799,7 @@ module search_logic_tb;
             sloped_bank(fraction() * 31.0, 0.028);
             power_down();
             search_case($sformatf("rst_n abort %0d", n), MIN_PULSE + fraction() * REF_PERIOD,
-                        MIN_PULSE, 2, draw(SIX_WINDOWS) + 0.2 + 0.6 * fraction());
+                        MIN_PULSE, 2, 1 + draw(SIX_WINDOWS - 1) + 0.2 + 0.6 * fraction());
             stay_awake(0);
             full_search($sformatf("after rst_n abort %0d", n));
         end

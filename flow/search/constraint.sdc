@@ -47,9 +47,9 @@ set_false_path -hold -from $data_inputs
 # The ring count is read one reference cycle after the window closes, and
 # the last gated ring edge can come up to one slow ring period (16.8 ns at
 # code 31) after that edge, so the count is still for about 30 ns. The
-# counter clear rises only while the ring clock is gated off. Its release
-# shares a reference edge with the window's rise, and that race with the
-# first gated ring edge is outside this block, so the bound does not cover it.
+# counter clear rises only while the ring clock is gated off and is released
+# one reference cycle before the window opens, so the same bound holds its
+# release clear of the counter's recovery time.
 set_max_delay 20.0 -ignore_clock_latency -from [get_clocks ring_clk] -to [get_clocks ref_clk]
 set_max_delay 20.0 -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks ring_clk]
 set_false_path -hold -from [get_clocks ring_clk] -to [get_clocks ref_clk]

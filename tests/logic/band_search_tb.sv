@@ -17,6 +17,8 @@ module band_search_tb;
     localparam real RECOVERY      = 1.0;             // ns for a missed first edge
     localparam int  READY_SEARCH  = 59;              // cycles after searching falls
     localparam int  TARGET_COUNT  = 80;
+    localparam int  WINDOW_PITCH  = 19;              // clear, release, count and read
+    localparam int  SEARCH_CYCLES = 8 + 6 * WINDOW_PITCH + 2;
 
     localparam int  SEED          = 20331;
     localparam int  QUIET_FRESH   = 40;
@@ -455,8 +457,8 @@ module band_search_tb;
         rise = $realtime;
 
         if (abort != 0) begin
-            // before the commit, 8 + 18 windows + 2 cycles after the start
-            length = (8 + 18 * windows + 1.5) * REF_PERIOD;
+            // before the commit, settle, windows and park after the start
+            length = (8 + WINDOW_PITCH * windows + 1.5) * REF_PERIOD;
             #(0.02 * REF_PERIOD + fraction() * length);
             settle();
             if (abort == 2) begin
@@ -502,7 +504,7 @@ module band_search_tb;
         ready_low_until = searching_fell + READY_SEARCH * REF_PERIOD - 0.1;
         ready_high_from = searching_fell + READY_SEARCH * REF_PERIOD + 0.1;
         phase           = QUIET;
-        if ($realtime - rise > 125 * REF_PERIOD)
+        if ($realtime - rise > SEARCH_CYCLES * REF_PERIOD + 2.0)
             miss($sformatf("%s: search took %0.1f ns", label, $realtime - rise));
     endtask
 
