@@ -2,19 +2,50 @@
 Wadil 915 MHz OOK transmit macro
 =========================================
 
-1 Description
-=============
+1 Design
+========
 
 Wadil is a duty-cycled 915 MHz OOK transmitter for IHP SG13G2 on sg13_lv
-devices, for supplies of 1.08 to 1.32 V and temperatures of -20 to 85 C. A
-nine-stage current-starved ring runs at 101.65 MHz, five times the 20.33 MHz
-reference, and a narrow injection pulse pulls it into phase once per
-reference cycle. A type-I PLL keeps the ring's free-running frequency on the
-fifth harmonic. Its loop filter is an RC pole followed by a twin-T notch at
-the reference frequency. The nine ring phases are edge-combined into the
+devices, for supplies of 1.08 to 1.32 V and temperatures of -20 to 85 C. It
+wakes from power-down to a locked carrier within 3 us, so the radio can sleep
+between short bursts.
+
+A nine-stage ring, starved on both edges, runs at 101.65 MHz, five times the
+20.33 MHz reference. A narrow injection pulse pulls it into phase once per
+reference cycle, and a type-I PLL (TSPC divide-by-5, XOR detector, RC pole and
+twin-T notch at the reference frequency) keeps its free-running frequency on
+the fifth harmonic. The nine ring phases are edge-combined into the
 914.85 MHz carrier at an open-drain pad, which drives 50 ohms through an
 off-chip tapped-capacitor match. A band search sets a 5-bit capacitor code in
 every ring cell and keeps it in a powered register through power-down.
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - ring, ring_cell
+     - Nine starved inverters, each with an NMOS fixed and fine starving
+       pair, a PMOS starving device, a 5-bit cap_cmim bank and an injection
+       device. The ring is drawn and extracted.
+   * - ring_bias
+     - Shared starving bias, the fine transconductor on vctrl and the PMOS
+       replica
+   * - pulse_generator
+     - Alignment inverter and NAND, one pulse per reference cycle on cell 0
+   * - divider
+     - TSPC divide-by-5 on cell 2's tap with a 50 % output, and the XOR
+   * - loop_filter
+     - R1 with a switched divider to mid-supply, C1 and a twin-T notch, with
+       precharge switches to vpre
+   * - combiner
+     - Nine tap buffers, NAND2 gating with data, nine two-high branches and a
+       pad cascode
+   * - glue, band_search
+     - Pin buffers, release flip-flop, vpre dividers, and the band search in
+       SystemVerilog on a power-gated core
 
 2 Ports
 =======
@@ -44,7 +75,7 @@ The macro has one supply and the pins in the table below.
      - a rising edge starts the band search
    * - rst_n
      - input
-     - power-on reset, sets the code to 16
+     - power-on reset, low sets the code to 16
    * - rf
      - output
      - open-drain carrier output to the off-chip match
@@ -56,143 +87,421 @@ The macro has one supply and the pins in the table below.
 3 Operation
 ===========
 
-3.1 Band search
+3.1 Power-up
+------------
+
+rst_n is held low while the supply comes up, which sets the code to 16 and
+holds the search core in reset, and pd is held high. The loop-filter
+capacitors then charge to vpre (vdd/2) through the power-down divider, which
+takes up to 13.6 us (section 5.1), so the first release after power-on must
+follow a search or that minimum power-down time.
+
+3.2 Band search
 ---------------
 
 A rising edge on search, with pd low, opens the loop and holds vctrl at vpre
-(vdd/2) through a stiff divider. After eight reference cycles of settling the
-search counts ring cycles over 16 reference cycles against the expected 80,
-sets the five code bits by successive approximation and counts the
-neighbour of the result in a sixth window. The nearer of the two is kept. The
-search then parks the ring and divider for two reference cycles and releases
-them through the release flip-flop, exactly as a wake-up does. The whole
-search takes 121 reference cycles (5.95 us). ready rises 58 reference cycles
-(2.85 us) after that release.
+through a stiff divider. After eight reference cycles of settling the search
+counts ring cycles over 16 reference cycles against the expected 80, sets the
+five code bits by successive approximation and counts the neighbour of the
+result in a sixth window. The nearer of the two is kept. The counter's clear
+is released one reference cycle before each window opens. The search then
+parks the ring and divider for two reference cycles and releases them through
+the release flip-flop, exactly as a wake-up does. The search lasts 124
+reference cycles (6.10 us) and starts two to three cycles after the request
+rises, and ready rises 59 reference cycles (2.90 us) after it ends (Icarus
+run of the RTL with a code-driven ring clock, outside CI).
 
 A search request is taken only when search is low for at least 51.2 ns (one
 reference cycle and 2 ns) after pd falls or after its previous high, and then
-high for at least 51.2 ns. A shorter pulse may be missed.
+high for at least 51.2 ns.
 
-3.2 Power-down and wake-up
---------------------------
+3.3 Power-down
+--------------
 
 With pd high, the closing ring cell has its footer off and a hold device
 pulls its output high, so the nine ring nodes rest at alternating levels with
 no driver fighting a hold. The loop is open, every loop-filter capacitor sits
 at vpre from a 0.15 uA divider, the divider is in reset and the data path is
 gated off. The reference reaches only the release flip-flop and the logic
-clock gate. The first reference edge after pd falls sets the release
-flip-flop, which starts the ring from one edge, frees the divider in its
-fixed start state, enables the injection pulse and closes the loop, all on
-that edge. The search core, whose supply is off in power-down, stays in reset
-for 1.5 to 3 reference cycles after pd falls, and ready rises 58.5 to 60
-reference cycles (2.88 to 2.95 us) after pd falls. Data must be held low
-until the wake-up time has passed.
+clock gate. The search core's supply is switched off, and the band register
+keeps the code on vdd.
 
-3.3 Power-down during a search
-------------------------------
+3.4 Wake-up
+-----------
 
-pd aborts a search. Trial codes are kept apart from the retained code, which
-is written only when a search completes, so the bank returns to the retained
-code and the next release wakes with it.
+The first reference edge after pd falls sets the release flip-flop, which
+starts the ring from one edge, frees the divider in its fixed start state,
+enables the injection pulse and closes the loop, all on that edge. Each
+wake-up therefore starts alike. The ring period averaged over one reference
+cycle is within 0.05 % of a fifth of the reference period within the wake-up
+time of section 4. The search core stays in reset for 1.5 to 3 reference
+cycles after pd falls, and ready rises 58.5 to 60 reference cycles (2.88 to
+2.95 us) after pd falls.
 
-4 Characteristics
-=================
+3.5 Data
+--------
 
-The figures below come from the CI run of 2026-12-22, run by the benches
-named beside them. The ring is drawn and extracted (capacitance only), and the
-other blocks are schematics with estimated wire loads. The loop and spur model
-is not built, so no figure comes from a model.
+data gates the combiner's nine NAND2 gates, so the carrier is on while data
+is high. Data must be held low until the wake-up time has passed. The bench
+sends 1 1 0 1 at 3 Mb/s and reads each bit from the middle half of its time
+in the 50 ohm load envelope.
+
+4 Results
+=========
+
+The table below gives each figure with its corner, its source and the run
+that made it. The runs are listed after it. "Extracted ring" means the drawn
+ring's extracted netlist (capacitance only) with every other block as a
+schematic with estimated wire loads. "Model" figures come from the loop and
+spur model in wadil/model.py, fed by block benches at the same corner. The
+corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
+(ff, 1.32 V, 85 C, bcs passives).
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Condition
-     - Value
+   * - Figure
      - Limit
-     - Bench
-   * - Wake-up from release to lock
-     - data low, tt / slow / fast
-     - 1.96 / 2.21 / 1.65 us
-     - at most 3 us
-     - transmit
-   * - Carrier error
-     - two leading ones, tt / slow / fast
-     - 180 / 65 / 258 ppm
-     - at most 100 ppm, not met
-     - transmit
-   * - Output power into 50 ohms
-     - carrier on, tt / slow / fast
-     - -14.17 / -17.06 / -13.99 dBm
-     - at least -18 dBm
-     - transmit
-   * - Active supply current
-     - data high, 1.2 V, 27 C, tt
-     - 481 uA
-     - at most 540 uA
-     - transmit
-   * - OOK bit errors
-     - 3 Mb/s, 1 1 0 1, tt
+     - tt
+     - slow
+     - fast
+     - Source
+     - Run
+   * - Wake-up, data low (us)
+     - at most 3 (stretch 1.5)
+     - 0.828
+     - 1.298
+     - 0.680
+     - extracted ring
+     - A
+   * - Wake-up, ring.toml row (us)
+     - at most 3, tt
+     - 1.960
+     -
+     -
+     - extracted ring
+     - B
+   * - Model against transistors on wake-up (%)
+     - at most 20
+     - 12.9
+     -
+     -
+     - model against extracted ring
+     - G
+   * - Carrier error, two leading ones (ppm)
+     - at most 100
+     - 40.8
+     - 59.1
+     - 17.4
+     - extracted ring
+     - A
+   * - Output power into 50 ohms (dBm)
+     - at least -18
+     - -14.15
+     - -17.03
+     - -13.98
+     - extracted ring
+     - A
+   * - Active supply current, data high (uA)
+     - at most 540, tt
+     - 483.1
+     - 354.2
+     - 588.6
+     - extracted ring
+     - A
+   * - OOK bit errors, 1 1 0 1 at 3 Mb/s
+     - 0, tt
      - 0
      - 0
-     - transmit
-   * - Power-down current
-     - ff, 1.32 V, 85 C, reference running, data high
-     - 1.70 uA
-     - at most 2 uA
-     - powerdown
-   * - Reference sidebands
-     - +-20.33 MHz, 667 ns window, tt / slow / fast
-     - 64.8 / 66.1 / 60.4 dBc
-     - at least 35 dBc (transistors)
-     - transmit
-   * - Sidebands at +-40.66 MHz
-     - 667 ns window, tt / slow / fast
-     - 29.5 / 32.3 / 29.4 dBc
-     - aim 45 dBc
-     - transmit
-   * - Ring-rate sidebands
-     - +-101.65 MHz, 667 ns window, tt / slow / fast
-     - 35.7 / 35.0 / 34.4 dBc
-     - 
-     - transmit
-   * - Search residual
-     - code kept, tt / slow / fast
-     - +0.17 / -0.65 / +0.13 %
-     - within +-2.7 %
-     - search
-   * - Fine reach
-     - vctrl 0.25 to 0.75 vdd, tt / slow / fast
-     - -5.2/+5.5, -4.2/+4.3, -6.2/+7.4 %
-     - +-4 % or wider
-     - reach
-   * - Kvco
-     - tt / slow / fast
-     - 34.7 / 33.3 / 38.0 %/V
-     - 
-     - reach
-   * - Largest injection step
-     - tt, five seeds
-     - 4.2 to 4.8 ps
-     - at most 10 ps
-     - injection
-   * - Branch-pulse spacing spread
-     - tt, five seeds
-     - 14.2 to 18.2 ps
-     - at most 3.3 ps, not met
-     - ring_mismatch
+     - 0
+     - extracted ring
+     - A
+   * - Power-down current, reference running (uA)
+     - at most 2, fast
+     -
+     -
+     - 1.699
+     - extracted ring
+     - B
+   * - Reference spur, +-20.33 MHz (dBc)
+     - at least 35 (stretch 45)
+     - 66.0
+     -
+     - 55.6
+     - model, no mismatch
+     - C
+   * - Reference sidebands, +-20.33 MHz, 667 ns window (dBc)
+     - at least 35 (project row)
+     - 77.2
+     - 71.5
+     - 78.1
+     - extracted ring
+     - A
+   * - Sidebands at +-40.66 MHz, 667 ns window (dBc)
+     - reported
+     - 32.6
+     - 35.4
+     - 32.6
+     - extracted ring
+     - A
+   * - Ring-rate spur, +-101.7 MHz (dBc)
+     - at least 30, not met
+     - 25.1
+     -
+     - 24.7
+     - model, no mismatch
+     - C
+   * - Ring-rate sidebands, +-101.65 MHz, 667 ns window (dBc)
+     - reported
+     - 35.7
+     - 35.0
+     - 34.4
+     - extracted ring
+     - A
+   * - Loop phase margin (deg), crossover
+     - at least 45
+     - 54.2 at 1.12 MHz
+     - 50.2
+     - 57.0
+     - model (tt extracted ring, slow and fast schematic ring)
+     - D
+   * - Pad trough, carrier on (V)
+     - at least 0.3
+     - 0.529
+     - 0.585
+     - 0.637
+     - extracted ring
+     - A
+   * - Cascode drain-source peak (V)
+     - at most 1.5
+     - 1.128
+     - 1.008
+     - 1.072
+     - extracted ring
+     - A
+   * - Divider count errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted ring
+     - B
+   * - Searched code, pre-run pick
+     -
+     - 19, 18
+     - 4, 3
+     - 29, 28
+     - extracted ring
+     - B
+   * - Search residual (%)
+     - within +-2.7
+     - +0.17
+     - -0.65
+     - +0.13
+     - extracted ring
+     - B
+   * - Fine reach down / up, vctrl 0.25 to 0.75 vdd (%)
+     - -4 / +4 or wider
+     - -5.21 / +5.51
+     - -4.21 / +4.30
+     - -6.23 / +7.45
+     - extracted ring
+     - B
+   * - Kvco (%/V)
+     - within a factor of 1.5
+     - 34.7
+     - 33.3
+     - 38.0
+     - extracted ring
+     - B
+   * - Rising against falling delay (%)
+     - within +-10
+     - +1.8
+     - +4.8
+     - -7.4
+     - extracted ring
+     - B
+   * - Ring current with its bias (uA)
+     -
+     - 185
+     - 132
+     - 239
+     - extracted ring
+     - B
+   * - Largest injection step, five seeds (ps)
+     - at most 10
+     - 4.17 to 4.77
+     -
+     -
+     - extracted ring
+     - B
+   * - Injection lock range, five seeds (ppm)
+     - at least 40
+     - 85.7 to 97.4
+     -
+     -
+     - extracted ring
+     - B
+   * - Branch-pulse spacing spread, five seeds (ps)
+     - at most 3.3, not met
+     - 14.2 to 18.2
+     -
+     -
+     - extracted ring
+     - B
 
-The drawn ring measures 129.6 by 27.8 um, with the nine stages in folded,
-mirrored slices (doc/ring_layout.png).
+The runs are the following.
 
-5 Limits of use
-===============
+.. list-table::
+   :header-rows: 1
 
-The first release after power-on must follow a search, whose stiff divider
-sets vpre, because the power-down vpre divider needs microseconds to charge
-the loop filter from zero. A search request must be low for at least 51.2 ns
-after pd falls or after its previous high, then high for at least 51.2 ns.
-The retained code is not corrected for a supply or temperature change after
-the search (a code found at 1.32 V may lie beyond the fine reach at 1.08 V),
-so a new search is needed after such a change.
+   * - Run
+     - What was run
+   * - A
+     - transmit bench, one run a corner outside CI on 2026-12-22, after the
+       combiner's reference branch was moved to run and the loop gain was cut
+       (design notes 4.13 and 5.9)
+   * - B
+     - CI runs of 2026-12-22 (clean clones, bash .ci/run) before that change,
+       in which ring.toml ended SIGNOFF PASS and wadil.toml SIGNOFF OPEN
+   * - C
+     - spurs bench, single runs of 2026-12-22 outside CI, extracted ring
+   * - D
+     - loop bench, single runs of 2026-12-22 outside CI
+   * - E
+     - ring_noise bench at tt, single run of 2026-12-22 outside CI (table
+       below)
+   * - F
+     - scripts/plot_datasheet.py (tuning and drift on the reach bench's
+       decks, extracted ring, tt; precharge on the glue, loop_filter and
+       ring_bias schematics, all three corners), 2026-12-22 outside CI
+   * - G
+     - transmit bench at tt under signoff sim, 2026-12-22, extracted ring,
+       with the model's wake-up prediction (0.935 us against 0.828 us)
+
+Every row that is not met or not built stands in signoff/pending, which CI
+prints.
+
+4.1 Phase noise estimate
+------------------------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the phase noise below is an estimate from .noise, made by the
+ring_noise bench (run E). Two ring stages (schematic ring_cell) are held with
+their outputs at mid-supply on the bias of ring_bias, one on its falling and
+one on its rising edge, and .noise gives the fractional noise of their
+starving currents. Each edge moves by the charge of that noise over the
+edge, divided by the current. The stages' own noise is summed over the
+eighteen edges of a period, and the shared bias moves all of them together.
+The carrier (nine times the ring) is then shaped by the loop's closed-loop
+high-pass from the loop model, and by the loop with the injection taken as a
+first-order correction once per reference cycle, whose share per pulse is the
+slope of the injection bench's phase response at the settled pulse position.
+The noise of the reference, divider, XOR, loop filter and vpre is not
+included.
+
+The table below gives the estimate at tt (model with .noise of the
+schematic stage, run E).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Free-running
+     - Loop alone
+     - Loop and injection
+   * - Carrier phase noise at 100 kHz (dBc/Hz)
+     - -53.1
+     - -74.9
+     - -74.9
+   * - Carrier phase noise at 1 MHz (dBc/Hz)
+     - -82.3
+     - -82.5
+     - -82.5
+   * - rms jitter, 10 kHz to 10.17 MHz (ps)
+     -
+     - 36.6
+     - 36.6
+
+The shared bias carries 95 % of the ring's frequency noise at 1 MHz, and
+the flicker noise of the PMOS replica diode in ring_bias (xrdiode, 0.34 by
+0.4 um), which sets every PMOS starving current, carries 65 % on its own.
+The ring's period jitter from the stages' white noise is 1.49 ps rms. At lock the pulse settles 0.31 ns after
+p0's falling edge, where the phase response is flat, and one pulse removes
+only 5.2e-5 of a phase error. At the response's steepest slope it would
+remove 1.3 %, a corner near 43 kHz, and the loop and injection would give
+-75.2 dBc/Hz at 100 kHz and 35.5 ps. The injection's benefit to the phase
+noise is therefore negligible at tt, and the loop (crossover 1.12 MHz)
+sets the close-in noise.
+
+5 Special cases and limits of use
+=================================
+
+5.1 Power-down time after power-on
+----------------------------------
+
+From power-on with pd high, the 0.15 uA vpre divider brings vctrl within 1 %
+of its final level in 9.2, 13.6 and 5.6 us at tt, slow and fast (run F). The
+first release after power-on must therefore follow a search, whose stiff
+divider sets vpre within the search's settling cycles, or a power-down of at
+least 14 us.
+
+5.2 Search pulse
+----------------
+
+A search request must be low for at least 51.2 ns after pd falls or after its
+previous high, then high for at least 51.2 ns. A shorter pulse may be missed.
+pd aborts a search. Trial codes are kept apart from the retained code, which
+is written only when a search completes, so the bank returns to the retained
+code and the next release wakes with it.
+
+5.3 Retained code against supply and temperature drift
+------------------------------------------------------
+
+The retained code is not corrected for a change of supply or temperature
+after the search. At the searched code at tt, with vctrl and vpre at half the
+supply, the free-running ring moves by +1.43 % per 10 mV of supply and by
+-2.20 % per 10 C (run F). The loop holds the carrier while the free-running
+offset stays inside the fine reach, which is at least 4 % each way, less the
+search residual of up to 2.7 %. In the worst case that leaves 1.3 %, about
+9 mV of supply or 6 C. A new search is needed after a larger change, and a
+code found at 1.32 V may lie beyond the fine reach at 1.08 V.
+
+6 Plots
+=======
+
+.. figure:: ring_layout.png
+   :width: 100 %
+
+   Figure 1. The drawn ring, 129.6 by 27.8 um, nine stages in folded,
+   mirrored slices (scripts/plot_layout.py on build/gds/ring.gds from
+   make layout).
+
+.. figure:: wakeup_tt.png
+   :width: 100 %
+
+   Figure 2. Wake-up at tt with data low. The ring period averaged over one
+   reference cycle is shown against the 0.05 % band, and vctrl below it,
+   against the time from release (scripts/plot_datasheet.py wakeup on
+   run G).
+
+.. figure:: spectrum_tt.png
+   :width: 100 %
+
+   Figure 3. Carrier spectrum at tt over the two leading ones, in the
+   transmit bench's 667 ns window with Blackman-Harris weighting
+   (scripts/plot_datasheet.py spectrum on run G).
+
+.. figure:: ring_tuning.png
+   :width: 100 %
+
+   Figure 4. Free-running ring frequency against vctrl for five bank codes,
+   and against the code at vctrl = vdd/2, at tt with the extracted ring
+   (scripts/plot_datasheet.py tuning on the reach bench's decks, run F).
+
+.. figure:: phase_noise_tt.png
+   :width: 100 %
+
+   Figure 5. Carrier phase noise at tt, free-running, with the loop alone
+   and with the loop and injection, estimate from .noise
+   (scripts/plot_datasheet.py noise on run E).

@@ -382,6 +382,28 @@ and 50.2 and 57.0 degrees at slow and fast with the schematic ring. The
 CI). The divider draws about 2.8 uA with the loop closed and none in
 power-down.
 
+4.14 Injection off its slope at lock
+------------------------------------
+
+The loop holds vctrl 13 mV under vpre to take out the +0.48 % free-running
+offset at vpre, and the type-I loop pays for it with 0.59 ns of static
+phase. That puts the pulse 0.31 ns after p0's falling edge, on the flat part
+of the injection's phase response, where one pulse removes 5.2e-5 of a phase
+error, and at most 1.3 % at the steepest slope. The injection therefore does
+not shape the phase noise inside the 1.12 MHz crossover (ring_noise, tt,
+2026-12-22, outside CI). Not fixed.
+
+4.15 Phase noise from the replica diode
+---------------------------------------
+
+The free-running carrier is estimated at -82.3 dBc/Hz at 1 MHz, and 95 % of
+that comes from the shared bias, 65 % from the flicker noise of the PMOS
+replica diode (xrdiode, 0.34 by 0.4 um) alone. The diode sets pbias for all
+nine PMOS starving devices, so its noise moves all eighteen edges of a period
+together (ring_noise, tt, 2026-12-22, outside CI). A larger diode, with the
+starving devices scaled to keep the ratio, would lower that share roughly
+with area. Not fixed.
+
 5 Combiner and match
 ====================
 

@@ -480,3 +480,90 @@ def worst_corner(figures, worst="low"):
     pick = min if worst == "low" else max
     corner = pick(sorted(figures), key=lambda name: figures[name])
     return corner, figures[corner]
+
+
+# ============================================================================
+# Phase noise estimate
+# ============================================================================
+# ngspice devices are silent in a transient, so the ring's phase noise is an
+# estimate from .noise of one stage held at the middle of its edge. A stage
+# delay is a fixed charge over the starving current, so a current noise i
+# moves an edge by the integral of i over the edge, divided by the current.
+# Per edge of length td in a period T, white noise gives a fractional
+# frequency noise S_y = S_i td / (I^2 T) and slow (flicker) noise
+# S_y = (td / T)^2 S_i / I^2. The shared bias moves all eighteen edges together.
+EDGES = 2 * STAGES
+
+
+def split_white(spectrum):
+    """White floor and the excess above it (flicker) of a noise spectrum."""
+    spectrum = np.asarray(spectrum, dtype=float)
+    floor = float(np.min(spectrum))
+    return floor, spectrum - floor
+
+
+def ring_frequency_noise(falling, rising, common):
+    """Fractional frequency noise of the ring (1/Hz, one-sided) at offsets well below its rate.
+
+    falling and rising are the fractional current noise (1/Hz) of one stage's
+    own devices on its falling and rising edge, and common that of the shared
+    bias, as seen by the mean of both edges' currents.
+    """
+    share = 1 / EDGES
+    total = np.asarray(common, dtype=float).copy()
+    for own in (falling, rising):
+        white, flicker = split_white(own)
+        total += STAGES * (share ** 2 * flicker + share * white)
+    return total
+
+
+def period_jitter(falling, rising, ring_frequency):
+    """Ring period jitter (s rms) from the stages' own white noise, S_y = 2 sigma^2 f0."""
+    white = STAGES / EDGES * (split_white(falling)[0] + split_white(rising)[0])
+    return float(np.sqrt(white / (2 * ring_frequency)))
+
+
+def phase_noise_dbc(offset, frequency_noise, carrier):
+    """Single-sideband phase noise (dBc/Hz), L = (f0 / f)^2 S_y / 2."""
+    offset = np.asarray(offset, dtype=float)
+    return 10 * np.log10(carrier ** 2 * np.asarray(frequency_noise) / (2 * offset ** 2))
+
+
+def injection_correction(loop, state, share=1e-3):
+    """Share of a ring phase error that one pulse removes, from the phase response's slope.
+
+    A lag e moves the pulse to alignment - e, so the step changes by -slope e
+    and the error after the pulse is (1 + slope) e.
+    """
+    delta = share * loop.response.period
+    slope = (loop.response.step(state.position + delta) - loop.response.step(state.position - delta)) / (2 * delta)
+    correction = -float(slope)
+    if not 0 < correction < 2:
+        raise ModelError(f"the pulse's correction {correction:.3g} per cycle does not hold the lock")
+    return correction
+
+
+def steepest_correction(response, points=4001):
+    """Largest share of a phase error that one pulse can remove anywhere in the ring period."""
+    grid = np.linspace(-response.period / 2, response.period / 2, points)
+    return float(np.max(-np.gradient(response.step(grid), grid)))
+
+
+def noise_transfer(loop, offset, correction=0.0):
+    """Ring phase noise transfer |1 / (1 + L + I)|^2 of the loop, with injection when correction > 0.
+
+    The injection takes a share of the phase error once a reference cycle, a
+    first-order discrete-time correction I(z) = c z^-1 / (1 - z^-1).
+    """
+    offset = np.asarray(offset, dtype=float)
+    gain = open_loop(loop, offset)
+    if correction:
+        z = np.exp(2j * np.pi * offset / loop.ref_frequency)
+        gain = gain + correction / (z - 1)
+    return np.abs(1 / (1 + gain)) ** 2
+
+
+def integrated_jitter(offset, dbc, carrier):
+    """rms jitter (s) of a phase-noise curve (dBc/Hz) over its offsets."""
+    phase = 2 * np.trapezoid(10 ** (np.asarray(dbc) / 10), offset)
+    return float(np.sqrt(phase) / (2 * np.pi * carrier))
