@@ -19,6 +19,8 @@ KNOWN_LINES = (
     re.compile(r"^miss: "),
     re.compile(r"^unknown: "),
     re.compile(r"^cases: "),
+    re.compile(r"^wake_ups = \d+$"),
+    re.compile(r"^pulses_caught = \d+ of \d+$"),
     re.compile(r"^\S+:\d+: \$finish called at \d+ \(1ps\)$"),
 )
 FIGURE_LINE = re.compile(r"^(\w+) = (.*)$")

@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT      = pathlib.Path(__file__).resolve().parent.parent
 RTL       = ROOT / "rtl" / "band_search.sv"
-BENCH     = ROOT / "tests" / "logic" / "band_search_tb.sv"
+BENCH     = ROOT / "benches" / "logic" / "search_logic_tb.sv"
 COSIM     = ROOT / "tests" / "logic" / "reset_code.sp"
 CELLS     = ROOT / "build" / "logic" / "band_search.v"
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
@@ -36,10 +36,10 @@ def figure(name, text):
 
 
 def run_bench(folder, sources, defines=()):
-    program = folder / "band_search_tb.vvp"
+    program = folder / "search_logic_tb.vvp"
     compiled = subprocess.run(
         [tool("iverilog"), "-g2012", "-Wall", *[f"-D{d}" for d in defines],
-         "-s", "band_search_tb", "-o", str(program), *map(str, sources)],
+         "-s", "search_logic_tb", "-o", str(program), *map(str, sources)],
         capture_output=True, text=True, timeout=RUN_LIMIT_S)
     assert compiled.returncode == 0, compiled.stderr
     run = subprocess.run([tool("vvp"), "-n", str(program)], capture_output=True, text=True,
@@ -57,7 +57,7 @@ def check_bench(text):
 
 
 # ============================================================================
-# Reset test on the RTL
+# search_logic testbench on the RTL
 # ============================================================================
 def test_reset_test_on_rtl(tmp_path):
     check_bench(run_bench(tmp_path, [RTL, BENCH]))
@@ -66,8 +66,9 @@ def test_reset_test_on_rtl(tmp_path):
 # ============================================================================
 # Same bench on the synthesised cells
 # ============================================================================
-# The core cannot be forced here, but the cells must reset from time zero to
-# the default code of 16 and search as the RTL does.
+# The core cannot be forced here and has no counter clear to watch, but the
+# cells must reset from time zero to the default code of 16 and search as the
+# RTL does.
 def test_reset_test_on_cells(tmp_path):
     assert CELLS.exists(), f"{CELLS} is missing; run make all"
     sources = [CELLS, KIT_CELLS / "sg13g2_udp.v", KIT_CELLS / "sg13g2_stdcell.v", BENCH]

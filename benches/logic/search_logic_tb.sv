@@ -21,17 +21,21 @@ module search_logic_tb;
     localparam int         FIVE_WINDOWS  = 8 + 5 * WINDOW_PITCH + PARK_CYCLES;
     localparam real        RELEASE_EARLY = 1.5;               // cycles after pd falls
     localparam real        RELEASE_LATE  = 3.0;
+    localparam real        RECOVERY      = 1.0;               // ns more for a missed first edge
     localparam real        READY_EARLY   = 58.5;
     localparam real        READY_LATE    = 60.0;
     localparam int         READY_SEARCH  = 59;                // cycles after searching falls
     localparam logic [4:0] RESET_CODE    = 5'd16;
+    localparam logic [4:0] PRESET_CODE   = 5'd9;
 
     localparam int         SEED          = 9150;
     localparam int         FRESH_WAKES   = 60;
     localparam int         VALID_WAKES   = 140;
+    localparam int         RANDOM_BANKS  = 32;
     localparam int         HELD_HIGH     = 6;
     localparam int         ABORTS        = 24;
     localparam int         RESETS        = 4;
+    localparam int         PULSES        = 100;
     localparam int         SHORT_PULSES  = 16;
     localparam int         SHORT_LOWS    = 8;
     localparam int         GLITCHES      = 8;
@@ -61,6 +65,23 @@ module search_logic_tb;
         .ref_clk(lclk), .ring_clk, .rst_n, .pd, .search, .code, .ready,
         .searching, .park, .window
     );
+
+    // a second copy with another reset code, on the RTL only
+    logic [4:0] preset_code;
+    logic       preset_ready;
+    logic       preset_searching;
+    logic       preset_park;
+    logic       preset_window;
+
+`ifndef GATES
+    band_search #(.RESET_CODE(PRESET_CODE)) preset (
+        .ref_clk(lclk), .ring_clk(1'b0), .rst_n, .pd, .search(1'b0),
+        .code(preset_code), .ready(preset_ready), .searching(preset_searching),
+        .park(preset_park), .window(preset_window)
+    );
+`else
+    assign {preset_code, preset_ready, preset_searching, preset_park, preset_window} = {PRESET_CODE, 4'b0000};
+`endif
 
     // ring clock gate of the glue, transparent while the ring tap is low
     always_latch begin
@@ -197,6 +218,7 @@ module search_logic_tb;
     int aborts          = 0;
     int short_taken     = 0;
     int short_tried     = 0;
+    int pulses_caught   = 0;
     int answers [32];
 
     task automatic miss(input string what);
@@ -225,18 +247,23 @@ module search_logic_tb;
     always @(negedge park)      park_fell      = $realtime;
     always @(posedge ready)     ready_rose     = $realtime;
 
+`ifndef GATES
     always @(posedge dut.core.count_clear) clear_rose = $realtime;
     always @(negedge dut.core.count_clear) clear_fell = $realtime;
+`endif
 
     // The counter must be cleared after the last window closed and released
     // a whole reference cycle before the next one opens, because the first
     // gated ring edge can follow the window's rise at once and would fall
-    // inside the counter's recovery time.
+    // inside the counter's recovery time. The cell netlist has no clear net
+    // to watch.
     always @(posedge window) begin
+`ifndef GATES
         if (clear_rose < window_closed || clear_rose < searching_rose || clear_fell < clear_rose
             || $realtime - clear_fell < REF_PERIOD - TOLERANCE)
             miss($sformatf("window %0d opened %0.3f cycles after the counter clear was released",
                            windows_seen, ($realtime - clear_fell) / REF_PERIOD));
+`endif
         if (windows_seen < 8)
             window_rise[windows_seen] = $realtime;
         windows_seen++;
@@ -264,6 +291,7 @@ module search_logic_tb;
     real        wake_time       = 0.0;
     real        ready_low_until = 0.0;
     real        ready_high_from = 0.0;
+    real        release_slack   = TOLERANCE;
     real        settle_until    = 0.0;
     bit         phase_missed    = 1'b0;
 
@@ -286,12 +314,13 @@ module search_logic_tb;
     task automatic sample_outputs();
         // Icarus 13 reports $isunknown of a concatenation as unknown even when
         // every bit is known, so the reduction XOR is compared instead
-        if ((^{code, ready, searching, park, window}) === 1'bx) begin
+        if ((^{code, ready, searching, park, window}) === 1'bx
+            || (^{preset_code, preset_ready, preset_searching, preset_park, preset_window}) === 1'bx) begin
             unknown_outputs++;
             if (reported < 20) begin
                 reported++;
-                $display("unknown: %0.3f ns code %b ready %b searching %b park %b window %b",
-                         $realtime, code, ready, searching, park, window);
+                $display("unknown: %0.3f ns code %b ready %b searching %b park %b window %b preset %b",
+                         $realtime, code, ready, searching, park, window, preset_code);
             end
             return;
         end
@@ -313,7 +342,7 @@ module search_logic_tb;
     endtask
 
     // every output change, and both reference edges, 1 ps after the event
-    always @(code, ready, searching, park, window, ref_clock) begin
+    always @(code, ready, searching, park, window, preset_code, preset_ready, ref_clock) begin
         #0.001;
         sample_outputs();
     end
@@ -321,7 +350,7 @@ module search_logic_tb;
     // the core leaves reset 1.5 to 3 reference cycles after pd falls
     always @(posedge dut.core_reset_n) begin
         if ($realtime < wake_time + RELEASE_EARLY * REF_PERIOD - TOLERANCE
-            || $realtime > wake_time + RELEASE_LATE * REF_PERIOD + TOLERANCE)
+            || $realtime > wake_time + RELEASE_LATE * REF_PERIOD + release_slack)
             miss($sformatf("core reset released %0.3f cycles after the wake-up",
                            ($realtime - wake_time) / REF_PERIOD));
     end
@@ -338,9 +367,9 @@ module search_logic_tb;
     // While pd is high every core register is forced to unknown values: all
     // unknown (mode 0), each register unknown or random (mode 1), unknown
     // and random bits mixed (mode 2), or a search about to commit with the
-    // lock count done and the rest unknown (mode 3). The force is released
-    // just before pd falls, so the core wakes holding them and only its reset
-    // can clear them.
+    // lock count done, the window open and the rest unknown (mode 3). The
+    // force is released just before pd falls, so the core wakes holding them
+    // and only its reset can clear them. The cell netlist cannot be forced.
     logic [2:0] scramble_state;
     logic [4:0] scramble_cycles;
     logic [4:0] scramble_trial;
@@ -391,8 +420,10 @@ module search_logic_tb;
             scramble_cycles      = 5'd1;
             scramble_searching   = 1'b1;
             scramble_park        = 1'b1;
+            scramble_window      = 1'b1;
             scramble_lock_cycles = 7'd59;
         end
+`ifndef GATES
         force dut.core.state        = scramble_state;
         force dut.core.cycles       = scramble_cycles;
         force dut.core.trial        = scramble_trial;
@@ -407,9 +438,11 @@ module search_logic_tb;
         force dut.core.park         = scramble_park;
         force dut.core.lock_cycles  = scramble_lock_cycles;
         force dut.core.ring_count   = scramble_ring_count;
+`endif
     endtask
 
     task automatic release_core();
+`ifndef GATES
         release dut.core.state;
         release dut.core.cycles;
         release dut.core.trial;
@@ -424,19 +457,26 @@ module search_logic_tb;
         release dut.core.park;
         release dut.core.lock_cycles;
         release dut.core.ring_count;
+`endif
     endtask
 
     // ========================================================================
     // Power-down and wake-up
     // ========================================================================
-    // search takes level while pd is high. pd falls at a random phase, or
-    // 0.3 ns before a rising edge, or 0.3 ns after one so that the clock gate
-    // passes the rest of the pulse as an early edge.
+    // search takes level while pd is high. pd falls at a random phase, 0.3 ns
+    // before a rising edge, 0.3 ns after one so that the clock gate passes
+    // the rest of the pulse as an early edge, or 0.3 ns before a falling edge
+    // so that it passes a 0.3 ns runt. The first stage of the core reset
+    // synchroniser can miss the edge 0.3 ns after pd falls, inside its
+    // recovery time or as a runt, so on the RTL half of those wake-ups force
+    // the miss and give the release RECOVERY more.
     real search_low_since = 0.0;
 
     task automatic power_down(input logic level = 1'b0);
         longint index;
         real    fall;
+        int     timing;
+        bit     missed;
         settle();
         pd = 1'b1;
         enter(ASLEEP);
@@ -444,12 +484,18 @@ module search_logic_tb;
         settle();
         search = level;
         force_core(draw(4));
-        index = next_ref_index($realtime) + 2 + draw(8);
-        case (draw(4))
+        index  = next_ref_index($realtime) + 2 + draw(8);
+        timing = draw(5);
+        case (timing)
             1:       fall = ref_edge(index) - 0.3;
             2:       fall = ref_edge(index) + 0.3;
+            3:       fall = ref_edge(index) + REF_PERIOD / 2 - 0.3;
             default: fall = ref_edge(index) + (0.05 + 0.9 * fraction()) * REF_PERIOD;
         endcase
+        missed = (timing == 1 || timing == 3) && draw(2) == 0;
+`ifdef GATES
+        missed = 1'b0;
+`endif
         #(fall - 0.5 - $realtime);
         release_core();
         #0.5;
@@ -458,9 +504,17 @@ module search_logic_tb;
         wake_time        = $realtime;
         search_low_since = $realtime;
         ready_low_until  = wake_time + READY_EARLY * REF_PERIOD - TOLERANCE;
-        ready_high_from  = wake_time + READY_LATE * REF_PERIOD + TOLERANCE;
+        release_slack    = missed ? RECOVERY : TOLERANCE;
+        ready_high_from  = wake_time + READY_LATE * REF_PERIOD + release_slack;
         enter(QUIET);
         wake_ups++;
+`ifndef GATES
+        if (missed) begin
+            force dut.register.release_sync = 3'b000;
+            #0.31;
+            release dut.register.release_sync;
+        end
+`endif
     endtask
 
     task automatic stay_awake(input int extra);
@@ -578,6 +632,7 @@ module search_logic_tb;
                 settle();
                 rst_n           = 1'b1;
                 wake_time       = $realtime;
+                release_slack   = TOLERANCE;
                 enter(QUIET);
             end
             return;
@@ -651,6 +706,8 @@ module search_logic_tb;
                 covered++;
         $display("cases: %0d wake-ups, %0d searches, %0d aborts, %0d of 32 codes answered, %0d of %0d short requests taken",
                  wake_ups, searches, aborts, covered, short_taken, short_tried);
+        $display("wake_ups = %0d", wake_ups);
+        $display("pulses_caught = %0d of %0d", pulses_caught, PULSES);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
@@ -663,6 +720,8 @@ module search_logic_tb;
         real  delay;
         real  held_until;
         int   covered;
+        int   taken;
+        int   tie_codes [4];
 
         sloped_bank(15.5, 0.028);
 
@@ -670,10 +729,10 @@ module search_logic_tb;
         // Reset from time zero, then wake-ups with no code
         // ------------------------------------------------------------------
         #1;
-        if (code !== RESET_CODE || ready !== 1'b0 || searching !== 1'b0 || park !== 1'b0
-            || window !== 1'b0)
-            miss($sformatf("outputs at 1 ns: code %b ready %b searching %b park %b window %b",
-                           code, ready, searching, park, window));
+        if (code !== RESET_CODE || preset_code !== PRESET_CODE || ready !== 1'b0 || searching !== 1'b0
+            || park !== 1'b0 || window !== 1'b0)
+            miss($sformatf("outputs at 1 ns: code %b preset %b ready %b searching %b park %b window %b",
+                           code, preset_code, ready, searching, park, window));
         #99;
         settle();
         rst_n = 1'b1;
@@ -696,15 +755,20 @@ module search_logic_tb;
             full_search($sformatf("bank boundary %0d, slope 3.5 %%", b));
         end
 
+        // random banks at 2.8 %, from below code 0 to above code 31
+        for (int n = 0; n < RANDOM_BANKS; n++) begin
+            sloped_bank(-4.5 + 39.5 * fraction(), 0.028);
+            full_search($sformatf("random bank %0d", n));
+        end
+
         // ------------------------------------------------------------------
         // Ties of the count rule and equal counts
         // ------------------------------------------------------------------
-        stepped_bank(14, 81, 79);
-        full_search("tie 81 79 at 14");
-        stepped_bank(0, 81, 79);
-        full_search("tie 81 79 at 0");
-        stepped_bank(30, 81, 79);
-        full_search("tie 81 79 at 30");
+        tie_codes = '{14, 0, 3, 30};
+        foreach (tie_codes[n]) begin
+            stepped_bank(tie_codes[n], 81, 79);
+            full_search($sformatf("tie 81 79 at %0d", tie_codes[n]));
+        end
         stepped_bank(9, 82, 78);
         full_search("tie 82 78 at 9");
         stepped_bank(21, 80, 77);
@@ -791,9 +855,34 @@ module search_logic_tb;
             stay_awake(draw(8));
         end
 
+        // the shortest stated request at its earliest time after pd falls
+        for (int n = 0; n < PULSES; n++) begin
+            sloped_bank(fraction() * 30.0, 0.028);
+            power_down();
+            taken = searches;
+            search_case($sformatf("pulse %0d", n), MIN_PULSE + fraction() * 3 * REF_PERIOD, MIN_PULSE,
+                        1, 1 + draw(SIX_WINDOWS - 1) + 0.2 + 0.6 * fraction());
+            if (searches > taken)
+                pulses_caught++;
+        end
+
         // the aborts leave the last code retained, so a search still works
         sloped_bank(27.5, 0.03);
         full_search("after the aborts");
+
+        // rst_n while awake restores the reset code
+        power_down();
+        cycles(4);
+        settle();
+        rst_n    = 1'b0;
+        retained = RESET_CODE;
+        valid    = 1'b0;
+        #1;
+        settle();
+        rst_n         = 1'b1;
+        wake_time     = $realtime;
+        release_slack = TOLERANCE;
+        stay_awake(0);
 
         for (int n = 0; n < RESETS; n++) begin
             sloped_bank(fraction() * 31.0, 0.028);

@@ -83,7 +83,7 @@ line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`.
 
 ```
-python3 -m pip install pytest numpy             # what the tests use
+python3 -m pip install pytest numpy             # what the tests use (matplotlib for the plots)
 make all                                        # logic netlists and the ring's GDS
 signoff sim signoff/wadil.toml transmit --corner tt   # one whole-circuit run on the extracted ring
 ```
@@ -107,10 +107,11 @@ The table below lists where each part lives.
 |---|---|
 | spice/ | One subcircuit a file: ring_cell, ring, ring_bias, pulse_generator, divider, loop_filter, combiner, glue, and the top level wadil |
 | layout/ | Magic script that draws the ring (make layout) |
+| flow/ | Settings and constraints of the band search for the kit's stock OpenROAD flow (make search_flow) |
 | rtl/ | Band search, code register and sequencing in SystemVerilog |
-| benches/ | Command benches (transmit, search, powerdown, reach, injection, filter, ring_mismatch), the off-chip match and block benches |
-| wadil/ | Deck assembly, raw-file reader and measurements |
-| scripts/ | Synthesis onto the kit's cells, the cell netlist writer, the crossing runs and the layout picture |
+| benches/ | Command benches (transmit, search, powerdown, reach, injection, filter, ring_mismatch, loop, spurs, ring_noise, search_logic, search_flow), the off-chip match, block benches and the logic testbench |
+| wadil/ | Deck assembly, raw-file reader, measurements and the loop and spur model |
+| scripts/ | Synthesis onto the kit's cells, the cell netlist writer, the stock-flow script, the crossing runs and the datasheet plots |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
-| doc/ | Datasheet, design review, design notes and the ring layout picture |
-| tests/ | Tests of the measurements and the band search's reset test, with their cases and planted faults |
+| doc/ | Datasheet with its plots, design review and design notes |
+| tests/ | Tests of the measurements, the model and the band search, with their cases and planted faults |
