@@ -743,3 +743,31 @@ by five with a duty within 0.3 % of half at ss cold 1.32 V and ff hot 1.08 V
 with no failure and no undefined point, and the filter bench ran there with
 the divider to mid-supply (null 16.1 to 24.1 MHz, 40.66 MHz ripple 10.4 to
 15.4 mV) (scripts/crossings.py, 2026-12-22).
+
+9 Slow-corner transmit waveforms
+================================
+
+The waveforms of one slow-corner transmit run (code 3, extracted ring, run of
+2026-12-22 outside CI with the injection node saved) were read at the ring's
+start, the control line, the injection against the p0 edge and the load
+envelope.
+
+The ring starts at once. p0 first rises 8.5 ns after pd falls, and the first
+periods are 9.35 to 9.56 ns against the 9.84 ns target, so the ring starts
+3 to 5 % fast while the starving bias settles and the code's offset at vpre
+adds to it. vctrl swings down to 0.44 V after ten reference cycles, settles
+at 0.474 V, 66 mV under vpre, by the fifteenth, and carries 22 mV peak to
+peak at 40.66 MHz from then on (note 4.10).
+
+The injection pulses are 177 ps wide at half the supply and reach 0.98 V.
+Once the loop has settled, each pulse is centred 3.0 to 3.5 ns after p0's
+falling edge, when p0 is already low, so the injection device acts on no
+edge. The 66 mV that the loop holds under vpre costs about 2.9 ns of
+reference phase at this corner's loop gain, and that static phase moves the
+locked pulse off the edge where the injection bench places it at vpre. The
+injection therefore does nothing at lock at slow, as at tt (note 4.14). This
+is listed as pending.
+
+The load carries 91 mV peak to peak on each one and nothing on the zero. The
+envelope starts 12.5 ns after the data edge and reaches 90 % 30 ns after it,
+well inside a 333 ns bit, and there is no carrier before the first one.
