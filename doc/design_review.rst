@@ -37,8 +37,8 @@ a part that is not built yet and stands in ``signoff/pending``.
      - The terms add in amplitude. The injection lock range is held at 8 kHz
        or less, and the 3 mV ripple bound holds at the fast corner with bcs
        passives too.
-     - spurs.ref_spur_dbc (pending) and a model test with two in-phase FM
-       tones (pending).
+     - spurs.ref_spur_dbc at every corner with five seeds, and the model test
+       with two equal FM tones at the same offset.
    * - R3
      - A bound of 1 % on every pulse spacing still allows a pattern that gives
        -24.8 dBc at +-101.7 MHz.
@@ -120,17 +120,20 @@ as built, and the result is given in the last column.
      - serious
      - The search ends by parking the ring and divider for two reference
        cycles and then releasing them through the release flip-flop, like any
-       wake-up. Ready rises 64 reference cycles (3.15 us) after that release.
-     - Logic bench (pending) and a whole-circuit run with data after ready
-       (pending).
+       wake-up. Ready rises 59 reference cycles (2.90 us) after the search ends.
+     - The search_logic bench (logic_bench row), and a whole-circuit run with
+       data after ready (pending).
    * - S4
      - Under the spur budget the injection corrects nothing the loop does not
        already correct, and a dead pulse generator would pass every row.
      - moderate
-     - Still open. A minimum injection lock range, measured on transistors
-       with vctrl held, and an alignment delay steered by vctrl are to be
-       decided with the loop model.
-     - Pending.
+     - Partly open. The injection bench holds a lock range of 40 ppm or more
+       with vctrl held. The loop model and the slow-corner waveforms show
+       that the static phase of the type-I loop moves the locked pulse 0.3 to
+       3.5 ns off the p0 edge, so an alignment steered by vctrl is still to
+       be built.
+     - The injection bench's lock range row, and injection_at_lock in the
+       pending list (design notes 4.14 and 9).
    * - S5
      - Power-down during a search kept a trial code, and the release
        conflicted with the unfinished search.
@@ -138,7 +141,8 @@ as built, and the result is given in the last column.
      - pd aborts the search. Trial codes are kept apart from the retained
        code, which is written only when a search completes, and the bank
        returns to the retained code on an abort.
-     - Logic bench (pending).
+     - The search_logic bench, which aborts searches with pd at random
+       cycles (logic_bench row).
 
 
 3 Findings on the first transistor circuit
@@ -211,8 +215,9 @@ closed it and the bench or test that covers it now.
      - serious
      - The core's reset is made and held in the always-on domain until one
        reference cycle after pd falls, and every core output is gated there.
-     - The Icarus reset test in make test, and the power-up run of the glue
-       and cells at every corner (design notes).
+     - The search_logic bench (logic_reset row), whose testbench also runs
+       in make test on the RTL and the synthesised cells, and the power-up run
+       of the glue and cells at every corner (design notes).
    * - F8
      - 11 of 37 mutants of the wake-up, carrier and envelope measurements
        survived the tests.
@@ -226,7 +231,7 @@ closed it and the bench or test that covers it now.
      - The fine current is steered from a tail that is a fixed share of the
        fixed starving current, which holds Kvco within a factor of 1.14.
      - reach.kvco_pct_per_v at every corner, and loop.phase_margin_deg
-       (pending, model).
+       (loop_stability row, model) at every corner.
    * - F10
      - ready rose 3.15 us after release, a 20 ns search pulse was dropped with
        no stated minimum, and outputs stayed unknown with no reset edge.
@@ -278,7 +283,7 @@ calculation, and the both-edge ring had its own such review.
      - serious
      - At most 10 ps per pulse at every corner with mismatch.
      - The injection bench's largest step with five seeds, and
-       spurs.ref_spur_dbc (pending, model).
+       spurs.ref_spur_dbc (reference_spur row, model).
    * - R10
      - With the passives 10 % off, the twin-T's null moves to 16.8 or
        25.1 MHz, and the XOR's 20.33 MHz term alone gives -39 and -25 dBc.
