@@ -55,9 +55,9 @@ MARGIN_AFTER  = 1.5
 # ============================================================================
 # Bench body
 # ============================================================================
-def inverter(name, out, inp, wn, wp, supply="vdrv"):
+def inverter(name, out, inp, wn, wp, supply="vdrv", length=0.13):
     def device(kind, drain, source, w):
-        return (f"x{kind}{name} {drain} {inp} {source} {source} sg13_lv_{kind}mos w={w}u l=0.13u "
+        return (f"x{kind}{name} {drain} {inp} {source} {source} sg13_lv_{kind}mos w={w}u l={length}u "
                 f"as={w * 0.29:.4g}p ad={w * 0.29:.4g}p ps={2 * (w + 0.29):.4g}u pd={2 * (w + 0.29):.4g}u")
     return "\n".join([device("n", out, "0", wn), device("p", out, supply, wp)])
 
@@ -188,7 +188,7 @@ def ring_body(code, rises):
     # combiner ring buffers on the phases, and the search counter's and the
     # divider's input inverters on the taps
     for k in range(STAGES):
-        lines.append(inverter(f"buf{k}", f"buf{k}", f"p{k}", 0.3, 0.6))
+        lines.append(inverter(f"buf{k}", f"buf{k}", f"p{k}", 0.3, 1.2, length=0.5))
     for port in ports:
         if port.startswith("tap"):
             lines.append(inverter(port, f"{port}_in", port, 0.3, 0.6))
@@ -233,7 +233,7 @@ def latency(centres, ref_rise):
     return np.array(delays)
 
 
-def timing(period):
+def timing(period, cycles=TIMING_CYCLES):
     """Divider delay, locked XOR phase and pulse latency.
 
     The phase is moved to the XOR average of vdd/2 along the detector's slope
@@ -243,7 +243,7 @@ def timing(period):
     ref_period = RATIO * period
     first_div = TIMING_RELEASE + 1.5 * period + DIVIDER_GUESS
     ref_delay = (first_div - 0.25 * ref_period) % ref_period
-    stop = first_div + (TIMING_CYCLES + 0.5) * ref_period
+    stop = first_div + (cycles + 0.5) * ref_period
 
     saved = ["v(clk)", "v(ref)", "v(div)", "v(xloop.r1in)", "v(inj)"]
     waves = simulate("timing", "Injection timing: divider and pulse generator",
@@ -272,10 +272,14 @@ def timing(period):
         raise measure.MeasurementError(f"{len(phases)} whole reference cycles and {len(delays)} divider "
                                        "edges, two of each needed")
     centres, _ = pulse_centres(t, waves["v(inj)"], vdd)
+
+    # the sweep places its pulses by the source's edges, ahead of the driver
+    source_rise = ref_delay + ref_period * np.arange(int(stop / ref_period) + 1)
     return {
         "clock_to_div": float(np.mean(delays)),
         "lock_phase": float(np.mean(phases)),
         "latency": float(np.mean(latency(centres, ref_rise))),
+        "source_latency": float(np.mean(latency(centres, source_rise))),
     }
 
 
@@ -289,11 +293,11 @@ def ring_run(name, code, rises, stop):
     return waves, p0_fall[p0_fall > RELEASE + SETTLE]
 
 
-def free_run(code, period_guess):
+def free_run(code, period_guess, periods=FREE_PERIODS):
     """The ring alone up to the sweep: period, phase, edge balance and tap delay."""
-    stop = RELEASE + SETTLE + (FREE_PERIODS + 1) * period_guess
+    stop = RELEASE + SETTLE + (periods + 1) * period_guess
     waves, falls = ring_run("free", code, [], stop)
-    if falls.size < FREE_PERIODS - 2:
+    if falls.size < max(periods - 2, 2):
         raise measure.MeasurementError(f"only {falls.size} ring edges after the bias settled")
     vdd = spice.corner()["vdd"]
     t = waves["time"]
@@ -337,10 +341,12 @@ def phase_response(falls, centres, period):
     return np.array(steps), np.array(positions)
 
 
-def sweep(code, free, latency_guess):
-    """Pulses at the planned positions, placed from the free run's edges."""
+def sweep(code, free, latency_guess, positions=None):
+    """Pulses at the planned positions (fractions of a ring period), placed
+    from the free run's edges."""
     period = free["period"]
-    positions = plan(free["rise_offset"])
+    if positions is None:
+        positions = plan(free["rise_offset"])
     slots = free["last_fall"] + (1 + RATIO * np.arange(positions.size)) * period
     rises = slots + positions * period - latency_guess
     stop = slots[-1] + (MARGIN_AFTER + 2.5) * period

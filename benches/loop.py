@@ -34,12 +34,12 @@ WAKEUP_CYCLES = 100
 # ============================================================================
 # Block runs
 # ============================================================================
-def ring_points(code, vdd, folder):
+def ring_points(code, vdd, folder, fractions=VCTRL_FRACTIONS):
     """Free-running ring frequency (Hz) against vctrl (V) at the searched code."""
-    time, p0, supply, _, _, segments, _ = reach.simulate("loop_fine", [code], VCTRL_FRACTIONS, vdd, folder)
+    time, p0, supply, _, _, segments, _ = reach.simulate("loop_fine", [code], fractions, vdd, folder)
     figures = reach.segment_figures(time, p0, supply, segments, vdd, "loop_fine")
     return tuple((fraction * vdd, frequency * 1e6)
-                 for fraction, (frequency, _) in zip(VCTRL_FRACTIONS, figures))
+                 for fraction, (frequency, _) in zip(fractions, figures))
 
 
 def filter_transfer():
@@ -69,17 +69,39 @@ def filter_transfer():
                     "filter_null_mhz": values["null_mhz"], "filter_null_db": values["null_db"]}
 
 
+def filter_ripple(settle_cycles=None, ripple_cycles=None):
+    """The filter bench's ripple at lock, with its settling and measuring
+    lengths in reference cycles when given. ripple() reads them from the
+    module, so they stand there for the one call."""
+    kept = filter_bench.SETTLE_CYCLES, filter_bench.RIPPLE_CYCLES
+    filter_bench.SETTLE_CYCLES = settle_cycles or kept[0]
+    filter_bench.RIPPLE_CYCLES = ripple_cycles or kept[1]
+    try:
+        return filter_bench.ripple()
+    finally:
+        filter_bench.SETTLE_CYCLES, filter_bench.RIPPLE_CYCLES = kept
+
+
+def wrapped(time, period):
+    """A time folded into the ring period around zero."""
+    return (time + period / 2) % period - period / 2
+
+
+def lock_edge(timed, free):
+    """p0's falling edge within a ring period when the XOR averages vpre, as
+    the injection bench finds it from its timing and free runs."""
+    period = free["period"]
+    divider_delay = free["fall_to_tap"] + timed["clock_to_div"]
+    return (timed["lock_phase"] * model.RATIO * period - divider_delay) % period
+
+
 def injection_response(code, measured, vdd):
     """Phase response and alignment from the injection bench's own runs."""
     timed = injection.timing(1e-6 / measured[code])
     free = injection.free_run(code, 1e-6 / measured[code])
     steps, positions, delays, _ = injection.sweep(code, free, timed["latency"])
     period = free["period"]
-
-    # the pulse against p0's falling edge when the XOR averages vpre, as the bench finds it
-    divider_delay = free["fall_to_tap"] + timed["clock_to_div"]
-    edge = (timed["lock_phase"] * model.RATIO * period - divider_delay) % period
-    alignment = (float(np.mean(delays)) - edge + period / 2) % period - period / 2
+    alignment = wrapped(float(np.mean(delays)) - lock_edge(timed, free), period)
 
     largest, _ = injection.peak(positions, steps, period)
     figures = {"largest_step_ps": largest * 1e12,
@@ -88,20 +110,20 @@ def injection_response(code, measured, vdd):
     return model.PhaseResponse(positions, steps, period), alignment, figures
 
 
-def block_loop(vdd, folder, with_injection=True, with_ripple=False):
-    """The model's loop at this corner and seed, from fresh block runs."""
-    code, measured, _ = reach.pick_code(vdd, folder)
-    points = ring_points(code, vdd, folder)
+def ring_and_filter(code, points, vdd):
+    """The loop of these ring points and a fresh filter fit, with no injection."""
     fitted, figures = filter_transfer()
     loop = model.Loop(ref_frequency=REF_FREQUENCY, vdd=vdd, frequency_points=points, filter=fitted)
     figures.update({"loop_code": code,
                     "kvco_mhz_per_v": loop.kvco() / 1e6,
                     "residual_pct": loop.residual() * 100})
+    return loop, figures
 
-    if with_ripple:
-        ripple = filter_bench.ripple()
-        loop.ripple = {1: ripple["ripple_ref_mv"] * 1e-3, 2: ripple["ripple_ref2_mv"] * 1e-3}
-        figures.update({"ripple_ref_mv": ripple["ripple_ref_mv"], "ripple_ref2_mv": ripple["ripple_ref2_mv"]})
+
+def block_loop(vdd, folder, with_injection=True):
+    """The model's loop at this corner and seed, from fresh block runs."""
+    code, measured, _ = reach.pick_code(vdd, folder)
+    loop, figures = ring_and_filter(code, ring_points(code, vdd, folder), vdd)
     if with_injection:
         loop.response, loop.alignment, injected = injection_response(code, measured, vdd)
         figures.update(injected)

@@ -29,6 +29,13 @@ LOAD_INVERTER = (
 )
 
 
+# The combiner's ring buffer on each phase
+BUFFER_LOAD = (
+    "xbn{k} load{k} {node} 0 0 sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u\n"
+    "xbp{k} load{k} {node} vload vload sg13_lv_pmos w=1.2u l=0.5u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u\n"
+)
+
+
 def pwl(levels, vdd, segment_ns):
     """Piecewise-linear source that steps through levels once per segment."""
     points = []
@@ -57,7 +64,7 @@ def body(codes, vctrl_fractions, vdd, segment_ns):
     lines.append(f"xring  nbias pbias fine run inj c4 c3 c2 c1 c0 {nodes} tap0 tap2 vring 0 ring")
     text = "\n".join(lines) + "\n"
     for k in range(9):
-        text += LOAD_INVERTER.format(k=k, node=f"p{k}")
+        text += BUFFER_LOAD.format(k=k, node=f"p{k}")
     for tap in ("tap0", "tap2"):
         text += LOAD_INVERTER.format(k=tap, node=tap)
     # Same integration as the whole-circuit bench, so the loop model sees its figures

@@ -404,6 +404,21 @@ together (ring_noise, tt, 2026-12-22, outside CI). A larger diode, with the
 starving devices scaled to keep the ratio, would lower that share roughly
 with area. Not fixed.
 
+4.16 Spurs bench run time
+-------------------------
+
+The spurs bench took 346 s of CPU at tt, 162 s of it in the 16-position
+injection sweep. The loop settles within about 10 ps of its position with no
+pulses, because its pull is about 40 times steeper than the injection's phase
+response, so the bench now settles the loop without pulses and measures the
+step there and 1/40 of a ring period to each side. It also shortens its free,
+timing, ripple and window runs, and takes 153 s (spurs bench, tt, seed 1,
+extracted ring, 2026-12-22, outside CI). The old settled step of -0.39 ps was
+interpolated across a 1.9 ns gap in the sweep. The measured step is 0.18 ps,
+which moved the reference spur from 67.6 to 73.4 dBc. The pulses are now
+placed from the reference source's own latency, because placing them from
+the driven reference had put them 0.147 ns late.
+
 5 Combiner and match
 ====================
 
@@ -476,7 +491,9 @@ held to nominal the combiner alone gives 15.6 ps (seed 1), almost all from the
 minimum buffer, whose threshold mismatch falls on a ring edge of about 1 mV/ps.
 The ring alone gives 2.8 to 7.3 ps, more from the 0.13 um switching pair than
 from the starving devices. A 2.4u/4.8u buffer at 0.5 um, with the ring's fixed
-MIM reduced to keep the node load, gives 3.2 to 7.1 ps. Not fixed yet.
+MIM reduced to keep the node load, gives 3.2 to 7.1 ps. The tap buffer is
+now 0.3u/1.2u at 0.5 um with a 2 um driver PMOS, which gives windows of 0.50
+and 0.46 of the carrier period at tt and slow (note 5.11).
 
 5.9 Carrier error with data on
 ------------------------------
@@ -504,6 +521,24 @@ carry 21.9 to 23.6 fF of wiring, and nodes on neighbouring metal rows couple
 with phase relations that differ from node to node. This adds to the
 mismatch spread of 14.2 to 18.2 ps (ring_mismatch, five seeds, tt) that the
 ring-rate spur row of the model must judge.
+
+5.11 Ring-rate spur from the bias tracks
+----------------------------------------
+
+With the extracted ring the ring-rate spur was 24.2 to 35.3 dBc over five
+seeds at tt and 23.7 and 23.3 dBc at slow and fast (spurs bench, seed 1),
+and 25.1 dBc with no mismatch, against the 30 dBc row. The stages' total
+delays agreed within about 2 %, but their rise-minus-fall split ranged from
+-4 to +24 ps, because ring nodes on the outer rows coupled 1.0 to 1.7 fF into
+fine or pbias and the others 0.2 to 0.8 fF, so the bias lines were kicked at
+some ring edges only. With those couplings moved to vss in the extracted
+netlist the spur was 57.9 dBc. vss shields now run beside every ring row
+(note 6.9), which gives 56.8 dBc with no mismatch, and the combiner's tap
+buffer is 0.3u/1.2u at 0.5 um for matching (note 5.8). The spur is then 30.3
+to 36.2 dBc at tt, 30.2 to 42.3 dBc at slow and 28.8 to 34.5 dBc at fast over
+five seeds (spurs bench under signoff sim, 2026-12-22, extracted ring), so two
+fast seeds still miss the row on mismatch. The ring-rate sidebands of the
+transmit run rose from 35.7 to 66.8 dBc at tt (transmit, tt, outside CI).
 
 6 Ring layout
 =============
@@ -590,6 +625,15 @@ lvs and pex with xinj from 0.13 to 2.5 um long and 0.15 to 1 um wide. The
 Metal3 out row no longer reaches the old strip, so the wiring on each ring
 node fell from 22.8 to 24.6 fF to 21.9 to 23.6 fF (signoff extract of the
 ring).
+
+6.9 Shields beside the ring rows
+--------------------------------
+
+vss Metal3 tracks run beside every ring row and are tied to the vss lines of
+the injection gates (note 5.11). They add about 6.5 fF to each node and the
+longer tap buffer about 6 fF, so the fixed MIM is now the least legal one
+(1.14 by 1.145 um). The codes are 16, 2 and 24 at tt, slow and fast (reach
+bench, extracted ring), and the ring passes drc, lvs and pex.
 
 7 Band search logic
 ===================

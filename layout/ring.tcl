@@ -88,6 +88,12 @@ set GATE_ROW   {c0 0 c1 1 c2 2 c3 3 c4 4 nbias 5 fine 6 stack 7 ring 9 pbias 17}
 set RING_STEP  1.0
 set P_ROW      {out 0 top 1 dummy 1 tap 2}
 
+# vss tracks beside every ring row. Without them the outer rows coupled up to
+# 1.7 fF into fine or pbias and the inner ones 0.2 to 0.8 fF, so the bias
+# lines were kicked at some ring edges only. The rise and fall delays then
+# differed from stage to stage, a ring-rate spur of 25 dBc.
+set SHIELD     {8 10 12 14 16}
+
 # ============================================================================
 # Sizes from the schematics
 # ============================================================================
@@ -138,6 +144,7 @@ proc n_y {net}    {return [dict get $::N_ROW $net]}
 proc p_y {net}    {return [expr {$::P_BASE + [dict get $::P_ROW $net] * $::TRACK}]}
 proc line_x {net} {return [dict get $::LINE $net]}
 proc inj_y {row}  {return [expr {$::GATE_BASE + [dict get $::INJ_ROW $row] * $::TRACK}]}
+proc shield_y {track} {return [expr {$::GATE_BASE + $track * $::TRACK}]}
 
 # Metal5 plates: centre x, bottom and top
 proc plate_half {name} {return [expr {[length $name] / 2.0 + 0.6}]}
@@ -370,9 +377,12 @@ proc draw_stage {} {
         vbar m4 [line_x $net] [expr {$stack_y - 0.4}] [expr {$stack_y + 0.4}]
     }
 
-    # Global tracks, joined by the neighbouring slices
+    # Global tracks and shields, joined by the neighbouring slices
     foreach net {c0 c1 c2 c3 c4 nbias fine pbias} {
         hbar m3 [gate_y $net] 0 $PITCH
+    }
+    foreach track $::SHIELD {
+        hbar m3 [shield_y $track] 0 $PITCH
     }
 
     # Local tracks and the out, tap and in lines
@@ -474,7 +484,8 @@ proc draw_ring {} {
         if {$stage ni {0 2}} {place_slot ring_tap_dummy $slot}
     }
 
-    # Enable and injection gates: run and inj on the end stages, rails elsewhere
+    # Enable and injection gates: run and inj on the end stages, rails
+    # elsewhere. The vss lines also tie the shields.
     set stack_y [gate_y stack]
     foreach stage $ORDER {
         set slot [dict get $slot_of $stage]
@@ -491,8 +502,9 @@ proc draw_ring {} {
             vbar m4 $x [expr {$RAIL_VSS + 1.0}] $stack_y
             pin inj m4 [expr {$x - 0.1}] [expr {$RAIL_VSS + 1.0}] [expr {$x + 0.1}] [expr {$RAIL_VSS + 1.4}]
         } else {
-            vbar m4 $x [expr {$RAIL_VSS - 0.15}] $stack_y
+            vbar m4 $x [expr {$RAIL_VSS - 0.15}] [expr {[shield_y [lindex $::SHIELD end]] + 0.15}]
             stack $x $RAIL_VSS 1 4 h
+            foreach track $::SHIELD {cut via3 $x [shield_y $track]}
         }
     }
 

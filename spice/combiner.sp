@@ -8,16 +8,19 @@
 .subckt combiner_phase p gate vdd vss
 
 * ring buffer
-xbn  buf  p    vss  vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ the load of every other ring tap
-xbp  buf  p    vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+* Its threshold sets a window edge on a ring edge of about 1 mV/ps, so its
+* mismatch is a timing error. Both devices are long for matching, and the
+* ring's fixed MIM gives up their extra gate load.
+xbn  buf  p    vss  vss  sg13_lv_nmos w=0.3u l=0.5u  as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 3.8 times the area of a minimum device
+xbp  buf  p    vdd  vdd  sg13_lv_pmos w=1.2u l=0.5u  as=0.348p ad=0.348p ps=2.98u pd=2.98u $ four times the NMOS, so the buffer switches near vdd/2
 xcb  buf  vss  cparasitic c=2f
 
 * gate driver
-* A strong PMOS raises the driver's threshold, so the gate rises earlier and
-* falls later. That widens every window back toward half the carrier period,
-* which the small buffer on the slow ring edge narrows.
+* A PMOS stronger than the NMOS raises the driver's threshold, so the gate
+* rises earlier and falls later. That widens every window back toward half
+* the carrier period, which the buffer on the slow ring edge narrows.
 xdn  gate buf  vss  vss  sg13_lv_nmos w=1.4u l=0.13u as=0.406p ad=0.406p ps=3.38u pd=3.38u $ two switch gates and the row wire
-xdp  gate buf  vdd  vdd  sg13_lv_pmos w=3.6u l=0.13u as=1.044p ad=1.044p ps=7.78u pd=7.78u
+xdp  gate buf  vdd  vdd  sg13_lv_pmos w=2u   l=0.13u as=0.58p  ad=0.58p  ps=4.58u pd=4.58u $ windows of 0.46 of the carrier period at slow
 xcg  gate vss  cparasitic c=8f                                                             $ run along the branch row
 .ends combiner_phase
 

@@ -33,8 +33,10 @@ xsw2    bank2 b2     vss   vss  sg13_lv_nmos w=1.2u  l=0.13u ng=1 as=0.348p  ad=
 xsw3    bank3 b3     vss   vss  sg13_lv_nmos w=2.4u  l=0.13u ng=1 as=0.696p  ad=0.696p  ps=5.38u  pd=5.38u
 xsw4    bank4 b4     vss   vss  sg13_lv_nmos w=4.8u  l=0.13u ng=1 as=1.392p  ad=1.392p  ps=10.18u pd=10.18u
 
-* Fixed load sets the largest bank step
-xcfixed out   vss    cap_cmim w=2.55u l=2.55u
+* Fixed load sets the largest bank step. It is the least legal MIM, because
+* the shields beside the ring rows add about 6 fF of wiring to every node and
+* the combiner's long buffer about 6 fF of gate.
+xcfixed out   vss    cap_cmim w=1.14u l=1.145u
 
 * ----------------------------------------------------------------------------
 * Injection, hold and tap
