@@ -13,7 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches.blocks.loop_blocks import (REF_FREQUENCY, REF_PERIOD, RING_PERIOD, driver,  # noqa: E402
                                         inverter, pulse_source, step_source, tone, vctrl_load,
                                         window_mean)
-from wadil import measure, rawfile, spice  # noqa: E402
+from wadil import bench, measure, rawfile, spice  # noqa: E402
 
 BLOCKS = ["divider", "loop_filter", "ring_bias"]
 
@@ -223,8 +223,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, rawfile.RawFileError, OSError) as error:
-        print(f"filter: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("filter", main)

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import reach  # noqa: E402
-from wadil import measure, rawfile, spice  # noqa: E402
+from wadil import bench, measure, rawfile, spice  # noqa: E402
 
 STAGES    = 9
 RATIO     = 5
@@ -434,8 +434,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, rawfile.RawFileError, OSError) as error:
-        print(f"injection: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("injection", main)

@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import filter as filter_bench  # noqa: E402
 from benches import injection, reach  # noqa: E402
-from wadil import measure, model, rawfile, spice  # noqa: E402
+from wadil import bench, model, spice  # noqa: E402
 
 REF_FREQUENCY = reach.TARGET_MHZ * 1e6 / model.RATIO
 
@@ -161,9 +161,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, rawfile.RawFileError, model.ModelError,
-            OSError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("loop", main)

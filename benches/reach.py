@@ -8,7 +8,7 @@ import pathlib
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from wadil import measure, spice  # noqa: E402
+from wadil import bench, measure, spice  # noqa: E402
 
 TARGET_MHZ = 101.65
 TARGET_COUNT = 80
@@ -260,8 +260,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
-        print(f"reach: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("reach", main)

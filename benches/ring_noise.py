@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import loop as loop_bench  # noqa: E402
-from wadil import measure, model, rawfile, spice  # noqa: E402
+from wadil import bench, measure, model, rawfile, spice  # noqa: E402
 
 NOISE_SWEEP   = "dec 10 1k 1g 1"
 OFFSETS       = np.logspace(3, np.log10(loop_bench.REF_FREQUENCY / 2), 400)
@@ -170,9 +170,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, rawfile.RawFileError, model.ModelError,
-            OSError) as error:
-        print(f"ring_noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("ring_noise", main)

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import reach, transmit  # noqa: E402
-from wadil import measure, rawfile, spice  # noqa: E402
+from wadil import bench, measure, spice  # noqa: E402
 
 # ============================================================================
 # Timeline
@@ -84,8 +84,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, rawfile.RawFileError, OSError) as error:
-        print(f"search: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("search", main)

@@ -11,7 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import injection, reach, ring_mismatch  # noqa: E402
 from benches import loop as loop_bench  # noqa: E402
-from wadil import measure, model, rawfile, spice  # noqa: E402
+from wadil import bench, model, spice  # noqa: E402
 
 # The band pick leaves at most half a coarse step to the fine control, so
 # the settled vctrl stays within a tenth of vdd of vpre, and the loop
@@ -142,9 +142,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, rawfile.RawFileError, model.ModelError,
-            OSError) as error:
-        print(f"spurs: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("spurs", main)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import loop as loop_bench  # noqa: E402
 from benches import reach  # noqa: E402
-from wadil import measure, model, rawfile, spice  # noqa: E402
+from wadil import bench, measure, model, rawfile, spice  # noqa: E402
 
 # ============================================================================
 # Timeline
@@ -263,9 +263,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, rawfile.RawFileError, model.ModelError,
-            OSError) as error:
-        print(f"transmit: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("transmit", main)
