@@ -349,7 +349,8 @@ def sweep(code, free, latency_guess, positions=None):
         positions = plan(free["rise_offset"])
     slots = free["last_fall"] + (1 + RATIO * np.arange(positions.size)) * period
     rises = slots + positions * period - latency_guess
-    stop = slots[-1] + (MARGIN_AFTER + 2.5) * period
+    # a pulse late in its slot leaves the last two edges near the end
+    stop = slots[-1] + (MARGIN_AFTER + 3.5) * period
 
     waves, falls = ring_run("sweep", code, rises, stop)
     vdd = spice.corner()["vdd"]
