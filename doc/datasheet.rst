@@ -169,44 +169,44 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
      - Run
    * - Wake-up, data low (us)
      - at most 3 (stretch 1.5)
-     - 0.828
-     - 1.298
+     - 0.681
+     - 1.261
      - 0.680
      - extracted ring
      - A
    * - Wake-up, ring.toml row (us)
      - at most 3, tt
-     - 1.960
+     - 0.681
      -
      -
      - extracted ring
-     - B
+     - A
    * - Model against transistors on wake-up (%)
      - at most 20
-     - 12.9
-     -
-     -
+     - 8.4
+     - 10.3
+     - 6.0
      - model against extracted ring
-     - G
+     - A
    * - Carrier error, two leading ones (ppm)
      - at most 100
-     - 40.8
-     - 59.1
-     - 17.4
+     - 42.4
+     - 65.3
+     - 20.9
      - extracted ring
      - A
    * - Output power into 50 ohms (dBm)
      - at least -18
-     - -14.15
-     - -17.03
-     - -13.98
+     - -14.11
+     - -17.06
+     - -14.01
      - extracted ring
      - A
    * - Active supply current, data high (uA)
      - at most 540, tt
-     - 483.1
-     - 354.2
-     - 588.6
+     - 484.8
+     - 352.6
+     - 587.2
      - extracted ring
      - A
    * - OOK bit errors, 1 1 0 1 at 3 Mb/s
@@ -220,63 +220,70 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
      - at most 2, fast
      -
      -
-     - 1.699
+     - 1.693
      - extracted ring
-     - B
-   * - Reference spur, +-20.33 MHz (dBc)
+     - A
+   * - Reference spur, +-20.33 MHz, five seeds (dBc)
      - at least 35 (stretch 45)
-     - 66.0
-     -
-     - 55.6
-     - model, no mismatch
-     - C
+     - 47.1 to 79.9
+     - 56.3 to 71.6
+     - 56.6 to 72.9
+     - model, extracted ring
+     - A
    * - Reference sidebands, +-20.33 MHz, 667 ns window (dBc)
      - at least 35 (project row)
-     - 77.2
-     - 71.5
-     - 78.1
+     - 65.5
+     - 72.4
+     - 78.0
      - extracted ring
      - A
    * - Sidebands at +-40.66 MHz, 667 ns window (dBc)
-     - reported
-     - 32.6
-     - 35.4
-     - 32.6
+     - aim 45, reported
+     - 32.1
+     - 31.7
+     - 32.9
      - extracted ring
      - A
-   * - Ring-rate spur, +-101.7 MHz (dBc)
-     - at least 30, not met
-     - 25.1
-     -
-     - 24.7
-     - model, no mismatch
-     - C
+   * - Ring-rate spur, +-101.7 MHz, five seeds (dBc)
+     - at least 30, not met at fast
+     - 30.3 to 36.2
+     - 30.2 to 42.3
+     - 28.8 to 34.5
+     - model, extracted ring
+     - A
    * - Ring-rate sidebands, +-101.65 MHz, 667 ns window (dBc)
      - reported
-     - 35.7
-     - 35.0
-     - 34.4
+     - 66.8
+     - 54.0
+     - 62.4
      - extracted ring
      - A
-   * - Loop phase margin (deg), crossover
+   * - Loop phase margin (deg)
      - at least 45
-     - 54.2 at 1.12 MHz
-     - 50.2
-     - 57.0
-     - model (tt extracted ring, slow and fast schematic ring)
-     - D
+     - 54.5
+     - 50.1
+     - 59.9
+     - model, extracted ring
+     - A
+   * - Loop crossover (MHz)
+     -
+     - 1.11
+     - 1.05
+     - 1.14
+     - model, extracted ring
+     - A
    * - Pad trough, carrier on (V)
      - at least 0.3
-     - 0.529
-     - 0.585
-     - 0.637
+     - 0.528
+     - 0.588
+     - 0.640
      - extracted ring
      - A
    * - Cascode drain-source peak (V)
      - at most 1.5
-     - 1.128
-     - 1.008
-     - 1.072
+     - 1.129
+     - 1.004
+     - 1.068
      - extracted ring
      - A
    * - Divider count errors
@@ -285,70 +292,84 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
      - 0
      - 0
      - extracted ring
-     - B
+     - A
    * - Searched code, pre-run pick
-     -
-     - 19, 18
-     - 4, 3
-     - 29, 28
+     - offset 0 or +-1 (project row), not met at fast
+     - 17, 16
+     - 2, 2
+     - 26, 24
      - extracted ring
      - B
    * - Search residual (%)
      - within +-2.7
-     - +0.17
-     - -0.65
-     - +0.13
+     - -1.10
+     - +0.33
+     - -0.72
      - extracted ring
      - B
    * - Fine reach down / up, vctrl 0.25 to 0.75 vdd (%)
      - -4 / +4 or wider
-     - -5.21 / +5.51
-     - -4.21 / +4.30
-     - -6.23 / +7.45
+     - -5.07 / +5.52
+     - -4.20 / +4.30
+     - -6.24 / +7.46
      - extracted ring
-     - B
+     - A
    * - Kvco (%/V)
      - within a factor of 1.5
      - 34.7
      - 33.3
-     - 38.0
+     - 38.1
      - extracted ring
-     - B
+     - A
    * - Rising against falling delay (%)
      - within +-10
-     - +1.8
-     - +4.8
-     - -7.4
+     - +4.6
+     - +8.1
+     - -4.6
      - extracted ring
-     - B
+     - A
    * - Ring current with its bias (uA)
      -
      - 185
-     - 132
+     - 131
      - 239
      - extracted ring
-     - B
+     - A
    * - Largest injection step, five seeds (ps)
      - at most 10
-     - 4.17 to 4.77
+     - 4.52 to 4.92
      -
      -
      - extracted ring
-     - B
+     - A
    * - Injection lock range, five seeds (ppm)
      - at least 40
-     - 85.7 to 97.4
+     - 93.6 to 99.5
      -
      -
      - extracted ring
-     - B
+     - A
    * - Branch-pulse spacing spread, five seeds (ps)
      - at most 3.3, not met
-     - 14.2 to 18.2
+     - 5.28 to 12.25
      -
      -
      - extracted ring
-     - B
+     - A
+   * - Band search bench failures, unknown outputs
+     - 0, 0
+     - 0, 0
+     -
+     -
+     - RTL
+     - A
+   * - Routed search core: violations, slack slow, slack fast (ns)
+     - 0, >= 0, >= 0
+     - 0, 0.397, 0.138
+     -
+     -
+     - stock flow
+     - A
 
 The runs are the following.
 
@@ -358,26 +379,20 @@ The runs are the following.
    * - Run
      - What was run
    * - A
-     - transmit bench, one run a corner outside CI on 2026-12-22, after the
-       combiner's reference branch was moved to run and the loop gain was cut
-       (design notes 4.13 and 5.9)
+     - CI run of 2026-12-22 on a clean clone (bash .ci/run, 35 minutes on 8
+       cores). ring.toml ended SIGNOFF PASS. wadil.toml ended SIGNOFF FAIL,
+       only because the search run at fast failed on a time reversal in the
+       d_cosim shim under the KLU solver (design note 1.6).
    * - B
-     - CI runs of 2026-12-22 (clean clones, bash .ci/run) before that change,
-       in which ring.toml ended SIGNOFF PASS and wadil.toml SIGNOFF OPEN
-   * - C
-     - spurs bench, single runs of 2026-12-22 outside CI, extracted ring
-   * - D
-     - loop bench, single runs of 2026-12-22 outside CI
+     - search bench under signoff sim after run A, with the sparse solver
+       that it now runs, one corner a run, 2026-12-22
    * - E
-     - ring_noise bench at tt, single run of 2026-12-22 outside CI (table
-       below)
+     - ring_noise bench at tt, single run of 2026-12-22 outside CI, on the
+       ring before the shields of design note 6.9 (table below)
    * - F
      - scripts/plot_datasheet.py (tuning and drift on the reach bench's
-       decks, extracted ring, tt; precharge on the glue, loop_filter and
-       ring_bias schematics, all three corners), 2026-12-22 outside CI
-   * - G
-     - transmit bench at tt under signoff sim, 2026-12-22, extracted ring,
-       with the model's wake-up prediction (0.935 us against 0.828 us)
+       decks, present extracted ring, tt; precharge on the glue, loop_filter
+       and ring_bias schematics, all three corners), 2026-12-22 outside CI
 
 Every row that is not met or not built stands in signoff/pending, which CI
 prints.
@@ -398,7 +413,10 @@ high-pass from the loop model, and by the loop with the injection taken as a
 first-order correction once per reference cycle, whose share per pulse is the
 slope of the injection bench's phase response at the settled pulse position.
 The noise of the reference, divider, XOR, loop filter and vpre is not
-included.
+included. Run E was made on the ring before the shields of the ring rows were
+added. On the present ring the bench stops, because the model's settled
+pulse sits where the injection's phase response falls, and the estimate
+takes only a pulse that corrects the phase. This stands in signoff/pending.
 
 The table below gives the estimate at tt (model with .noise of the
 schematic stage, run E).
@@ -460,8 +478,8 @@ code and the next release wakes with it.
 
 The retained code is not corrected for a change of supply or temperature
 after the search. At the searched code at tt, with vctrl and vpre at half the
-supply, the free-running ring moves by +1.43 % per 10 mV of supply and by
--2.20 % per 10 C (run F). The loop holds the carrier while the free-running
+supply, the free-running ring moves by +1.40 % per 10 mV of supply and by
+-2.21 % per 10 C (run F). The loop holds the carrier while the free-running
 offset stays inside the fine reach, which is at least 4 % each way, less the
 search residual of up to 2.7 %. In the worst case that leaves 1.3 %, about
 9 mV of supply or 6 C. A new search is needed after a larger change, and a
@@ -483,14 +501,14 @@ code found at 1.32 V may lie beyond the fine reach at 1.08 V.
    Figure 2. Wake-up at tt with data low. The ring period averaged over one
    reference cycle is shown against the 0.05 % band, and vctrl below it,
    against the time from release (scripts/plot_datasheet.py wakeup on
-   run G).
+   run A).
 
 .. figure:: spectrum_tt.png
    :width: 100 %
 
    Figure 3. Carrier spectrum at tt over the two leading ones, in the
    transmit bench's 667 ns window with Blackman-Harris weighting
-   (scripts/plot_datasheet.py spectrum on run G).
+   (scripts/plot_datasheet.py spectrum on run A).
 
 .. figure:: ring_tuning.png
    :width: 100 %

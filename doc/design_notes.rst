@@ -45,8 +45,13 @@ slow and fast (33 to 35 minutes), and the extracted-ring transmit 2062 s,
 against the 30 minutes asked, and 2104 to 2248 s in the second CI run that
 day. The search bench took 1422, 1210 and 1618 s, and 1260 to 1711 s. At
 a 150 ps limit it rejected 29 % of its time steps at the ring edges and ran
-30 % slower than at 60 ps, which it now uses. Both benches have a 50 minute
-limit, and the run time stays on the pending list.
+30 % slower than at 60 ps, which it now uses. The transmit run now uses the
+KLU solver, which took 244 s against 271 s for the default sparse one over
+the first 0.6 us of its deck at tt, with the same time points. In the CI run
+of 2026-12-22 with KLU the transmit runs took 1619, 1617 and 1648 s at tt,
+slow and fast and the extracted-ring transmit of ring.toml 1588 s, and the
+search runs 1013 and 959 s at tt and slow, inside the 30 minutes. Both
+benches keep a 50 minute limit.
 
 1.4 reltol of the power-up run
 ------------------------------
@@ -67,6 +72,19 @@ both 0 to x and x to 1 as rising edges, so a time step that landed inside that
 band clocked the band search twice. Three slow 2 ns ramps through such a
 bridge were counted as six by an Icarus counter, and as three with both
 thresholds at vdd/2, which the benches now use.
+
+1.6 Time reversal in the d_cosim shim
+-------------------------------------
+
+In the CI run of 2026-12-22 (note 1.3) the search bench failed at fast,
+because the log held "time reversal in Icarus Shim VPI" at 305 ns and
+6.26 us. The same runs with the sparse solver gave it at 305 ns at fast and
+at 2.52 us at tt (search, signoff sim), so the solver is not the cause.
+ngspice stepped back by 1.8 to 2.7 ps after it had handed a time to Icarus,
+and the shim rejects any step back longer than one tick of the Verilog time
+precision, then 1 ps. The RTL's time precision is now 10 ps, so its input
+edges land on a 10 ps grid, far finer than the 4.9 ns between ring edges
+that the search counts.
 
 2 Glue
 ======
@@ -391,7 +409,7 @@ phase. That puts the pulse 0.31 ns after p0's falling edge, on the flat part
 of the injection's phase response, where one pulse removes 5.2e-5 of a phase
 error, and at most 1.3 % at the steepest slope. The injection therefore does
 not shape the phase noise inside the 1.12 MHz crossover (ring_noise, tt,
-2026-12-22, outside CI). Not fixed.
+2026-12-22, outside CI, ring before note 6.9). Not fixed.
 
 4.15 Phase noise from the replica diode
 ---------------------------------------
@@ -400,7 +418,7 @@ The free-running carrier is estimated at -82.3 dBc/Hz at 1 MHz, and 95 % of
 that comes from the shared bias, 65 % from the flicker noise of the PMOS
 replica diode (xrdiode, 0.34 by 0.4 um) alone. The diode sets pbias for all
 nine PMOS starving devices, so its noise moves all eighteen edges of a period
-together (ring_noise, tt, 2026-12-22, outside CI). A larger diode, with the
+together (ring_noise, tt, 2026-12-22, outside CI, ring before note 6.9). A larger diode, with the
 starving devices scaled to keep the ratio, would lower that share roughly
 with area. Not fixed.
 
@@ -734,6 +752,17 @@ bench checks that every window opens at least a reference cycle after the
 clear is released, and gave 1548 failures on the old RTL and none on the new.
 The whole-circuit search at tt then gave code 19, a residual of +0.17 % and a
 code offset of 1, from a tie at a count of 80 (search, tt, 1312 s).
+
+7.9 Code offset at fast
+-----------------------
+
+With the shielded ring and the 10 ps RTL precision the search found code 26
+at fast, where the pre-run's count rule picks 24, against the project row of
+an offset of 0 or 1. The residual was -0.72 %, inside the 2.7 % row, and tt
+and slow gave offsets of 1 and 0 (search, signoff sim, 2026-12-22). The fast
+bank's largest step is 1.81 % against 1.25 % a count of the 16-cycle window
+(reach, fast). The cause was not traced further, and the row is listed as
+pending.
 
 8 Crossings
 ===========

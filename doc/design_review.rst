@@ -45,7 +45,8 @@ a part that is not built yet and stands in ``signoff/pending``.
      - serious
      - Every spacing holds a standard deviation of 0.3 % of T0/9 (3.3 ps) or
        less under mismatch.
-     - spurs.ring_spur_dbc with five samples a corner (pending).
+     - spurs.ring_spur_dbc with five samples a corner, still missed by two
+       fast seeds (pending).
    * - R4
      - The output budget left out the coil's own loss, so only 65 % of the
        power reached the load and the slow corner fell to about -17.7 dBm.
@@ -201,7 +202,7 @@ closed it and the bench or test that covers it now.
      - The injection moves the ring by at most 10 ps per pulse, with the pulse
        on the free-running p0 falling edge at vctrl = vpre.
      - The injection bench's largest step, and transmit.ref_sideband_dbc
-       (reference_sideband row) beside the model's locked row (pending).
+       (reference_sideband row) beside the model's reference_spur row.
    * - F6
      - The XOR left 16 mV at 40.66 MHz on vctrl, for -32 dBc sidebands at
        +-40.66 MHz.

@@ -1,7 +1,10 @@
 // ----------------------------------------------------------------------------
 // band_search.sv  Ring band search, code register and sequencing
 // ----------------------------------------------------------------------------
-`timescale 1ns / 1ps
+// The 10 ps precision is for the d_cosim shim. ngspice can step back by a few
+// picoseconds after handing a time to Icarus, which the shim rejects as a
+// time reversal when the step back is longer than one tick.
+`timescale 1ns / 10ps
 
 // ============================================================================
 // Search core, powered off in power-down

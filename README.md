@@ -24,55 +24,55 @@ carrier within 3 us.
 ## 1 Results
 
 The table below gives each figure with its corner, its source and the run
-that made it. The ring is drawn, and every bench runs its extracted netlist
-(capacitance only) with the other blocks as schematics with estimated wire
-loads. The phase margin comes from the loop model (loop bench).
-Rows that are not met or not built stand in `signoff/pending`, which CI
-prints.
+that made it, as in section 4 of doc/datasheet.rst. The ring is drawn, and
+every bench runs its extracted netlist (capacitance only) with the other
+blocks as schematics with estimated wire loads. Model figures come from the
+loop and spur model, fed by block benches at the same corner and seed.
 
-| Figure | Limit | tt | slow | fast | Source | Bench |
+| Figure | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Wake-up (us) | at most 3 | 0.828 | 1.298 | 0.680 | extracted ring | transmit (runs outside CI) |
-| Wake-up, extracted-ring row (us) | at most 3, tt | 1.960 |  |  | extracted ring | transmit under ring.toml |
-| Carrier error (ppm) | at most 100 | 40.8 | 59.1 | 17.4 | extracted ring | transmit (runs outside CI) |
-| Output power (dBm) | at least -18 | -14.15 | -17.03 | -13.98 | extracted ring | transmit (runs outside CI) |
-| Active supply current, data high (uA) | at most 540, tt | 483.1 | 354.2 | 588.6 | extracted ring | transmit (runs outside CI) |
-| OOK bit errors | 0, tt | 0 | 0 | 0 | extracted ring | transmit (runs outside CI) |
-| Power-down current (uA) | at most 2, fast |  |  | 1.699 | extracted ring | powerdown |
-| Reference sidebands, +-20.33 MHz (dBc) | at least 35 (project row) | 77.2 | 71.5 | 78.1 | extracted ring, 667 ns window | transmit (runs outside CI) |
-| Sidebands at +-40.66 MHz (dBc) | aim 45, reported | 32.6 | 35.4 | 32.6 | extracted ring, 667 ns window | transmit (runs outside CI) |
-| Ring-rate sidebands, +-101.65 MHz (dBc) | reported | 35.7 | 35.0 | 34.4 | extracted ring, 667 ns window | transmit (runs outside CI) |
-| Pad trough (V) | at least 0.3 | 0.529 | 0.585 | 0.637 | extracted ring | transmit (runs outside CI) |
-| Cascode drain-source peak (V) | at most 1.5 | 1.128 | 1.008 | 1.072 | extracted ring | transmit (runs outside CI) |
-| Divider count errors | 0 | 0 | 0 | 0 | extracted ring | transmit |
-| Searched code, pre-run pick |  | 19, 18 | 4, 3 | 29, 28 | extracted ring | search |
-| Search residual (%) | within +-2.7 | +0.17 | -0.65 | +0.13 | extracted ring | search |
-| Fine reach down / up (%) | -4 / +4 or wider | -5.21 / +5.51 | -4.21 / +4.30 | -6.23 / +7.45 | extracted ring | reach |
-| Kvco (%/V) | within a factor of 1.5 over corners | 34.7 | 33.3 | 38.0 | extracted ring | reach |
-| Rising against falling delay (%) | within +-10 | +1.8 | +4.8 | -7.4 | extracted ring | reach |
-| Ring current with its bias (uA) |  | 185 | 132 | 239 | extracted ring | reach |
-| Largest injection step (ps), five seeds | at most 10 | 4.17 to 4.77 |  |  | extracted ring | injection |
-| Injection lock range (ppm), five seeds | at least 40 | 85.7 to 97.4 |  |  | extracted ring | injection |
-| Branch-pulse spacing spread (ps), five seeds | at most 3.3 | 14.2 to 18.2 |  |  | extracted ring | ring_mismatch, not met (pending) |
+| Wake-up, data low (us) | at most 3 (stretch 1.5) | 0.681 | 1.261 | 0.680 | extracted ring | A |
+| Wake-up, ring.toml row (us) | at most 3, tt | 0.681 |  |  | extracted ring | A |
+| Model against transistors on wake-up (%) | at most 20 | 8.4 | 10.3 | 6.0 | model against extracted ring | A |
+| Carrier error, two leading ones (ppm) | at most 100 | 42.4 | 65.3 | 20.9 | extracted ring | A |
+| Output power into 50 ohms (dBm) | at least -18 | -14.11 | -17.06 | -14.01 | extracted ring | A |
+| Active supply current, data high (uA) | at most 540, tt | 484.8 | 352.6 | 587.2 | extracted ring | A |
+| OOK bit errors, 1 1 0 1 at 3 Mb/s | 0, tt | 0 | 0 | 0 | extracted ring | A |
+| Power-down current, reference running (uA) | at most 2, fast |  |  | 1.693 | extracted ring | A |
+| Reference spur, +-20.33 MHz, five seeds (dBc) | at least 35 (stretch 45) | 47.1 to 79.9 | 56.3 to 71.6 | 56.6 to 72.9 | model, extracted ring | A |
+| Reference sidebands, +-20.33 MHz, 667 ns window (dBc) | at least 35 (project row) | 65.5 | 72.4 | 78.0 | extracted ring | A |
+| Sidebands at +-40.66 MHz, 667 ns window (dBc) | aim 45, reported | 32.1 | 31.7 | 32.9 | extracted ring | A |
+| Ring-rate spur, +-101.7 MHz, five seeds (dBc) | at least 30, not met at fast | 30.3 to 36.2 | 30.2 to 42.3 | 28.8 to 34.5 | model, extracted ring | A |
+| Ring-rate sidebands, +-101.65 MHz, 667 ns window (dBc) | reported | 66.8 | 54.0 | 62.4 | extracted ring | A |
+| Loop phase margin (deg) | at least 45 | 54.5 | 50.1 | 59.9 | model, extracted ring | A |
+| Loop crossover (MHz) |  | 1.11 | 1.05 | 1.14 | model, extracted ring | A |
+| Pad trough, carrier on (V) | at least 0.3 | 0.528 | 0.588 | 0.640 | extracted ring | A |
+| Cascode drain-source peak (V) | at most 1.5 | 1.129 | 1.004 | 1.068 | extracted ring | A |
+| Divider count errors | 0 | 0 | 0 | 0 | extracted ring | A |
+| Searched code, pre-run pick | offset 0 or +-1 (project row), not met at fast | 17, 16 | 2, 2 | 26, 24 | extracted ring | B |
+| Search residual (%) | within +-2.7 | -1.10 | +0.33 | -0.72 | extracted ring | B |
+| Fine reach down / up, vctrl 0.25 to 0.75 vdd (%) | -4 / +4 or wider | -5.07 / +5.52 | -4.20 / +4.30 | -6.24 / +7.46 | extracted ring | A |
+| Kvco (%/V) | within a factor of 1.5 | 34.7 | 33.3 | 38.1 | extracted ring | A |
+| Rising against falling delay (%) | within +-10 | +4.6 | +8.1 | -4.6 | extracted ring | A |
+| Ring current with its bias (uA) |  | 185 | 131 | 239 | extracted ring | A |
+| Largest injection step, five seeds (ps) | at most 10 | 4.52 to 4.92 |  |  | extracted ring | A |
+| Injection lock range, five seeds (ppm) | at least 40 | 93.6 to 99.5 |  |  | extracted ring | A |
+| Branch-pulse spacing spread, five seeds (ps) | at most 3.3, not met | 5.28 to 12.25 |  |  | extracted ring | A |
+| Band search bench failures, unknown outputs | 0, 0 | 0, 0 |  |  | RTL | A |
+| Routed search core: violations, slack slow, slack fast (ns) | 0, >= 0, >= 0 | 0, 0.397, 0.138 |  |  | stock flow | A |
 
-The rows marked "runs outside CI" are from transmit runs of 2026-12-22 made
-after the combiner's reference branch was moved to run and the loop gain was
-cut (design notes 4.13 and 5.9), one corner a run with the extracted ring in
-the CI configuration, three runs in parallel. No whole CI run was made after
-that change. The other figures are from the CI runs of 2026-12-22 (clean
-clones, `bash .ci/run`, 39 and 41 minutes on 8 cores) before it, in which
-ring.toml ended SIGNOFF PASS and wadil.toml SIGNOFF OPEN. The loop bench of
-the model gave 54.2 degrees of phase margin at 1.12 MHz at tt with the
-extracted ring (single run), and 50.2 and 57.0 degrees at slow and fast with
-the schematic ring. The spurs bench is built but not yet in CI, and the
-ring-rate spur misses its row there (24.7 to 25.1 dBc). The search bench was
-not rerun after the change. Every unmet or unbuilt row stands in
-`signoff/pending`.
+Run A is the CI run of 2026-12-22 on a clean clone (`bash .ci/run`, 35
+minutes on 8 cores). In it ring.toml ended SIGNOFF PASS, and wadil.toml ended
+SIGNOFF FAIL only because the search run at fast failed on a time reversal in
+the d_cosim shim (design note 1.6). The RTL's time precision was changed
+after that run, and run B is the search bench under `signoff sim` after the
+change, one corner a run. No whole CI run was made after it. Every unmet or
+unbuilt row stands in `signoff/pending`, which CI prints.
 
-One whole-circuit transmit run took 33 to 37 CPU minutes a corner and one
-search run 20 to 29 in those CI runs, with nine such runs sharing eight cores,
-against the 30 minutes asked of them. Each runs gear at reltol 1e-3, the
-transmit bench with a 20 ps step limit and the search bench with 60 ps.
+In run A each whole-circuit transmit run took 1588 to 1648 CPU seconds and
+each search run 959 to 1013, inside the 30 minutes asked of them. The
+transmit bench runs gear at reltol 1e-3 with a 20 ps step limit and the KLU
+solver, the search bench the same with a 60 ps limit.
 
 ## 2 Set up and run
 
