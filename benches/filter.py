@@ -66,13 +66,14 @@ def measured(log, names):
 # ============================================================================
 # Transfer
 # ============================================================================
-def transfer():
+def transfer(points=None):
     """Small-signal response from R1's input (after the loop switch) to vctrl.
 
     It is taken from R1's input because the switch only ever passes a rail,
     while at the mid-rail bias of this analysis it would add far more
     resistance than it does in operation.
     """
+    points = points or AC_POINTS
     body = "\n".join([
         "vsup vdd 0 {vdd}",
         "vdrv vdrv 0 {vdd}",
@@ -95,7 +96,7 @@ def transfer():
         "let drop = gain - gain[0]",
     ]
     names = []
-    for label, frequency in AC_POINTS.items():
+    for label, frequency in points.items():
         lines.append(f"meas ac mag_{label} find gain at={frequency:.6e}")
         lines.append(f"meas ac phase_{label} find phase at={frequency:.6e}")
         names += [f"mag_{label}", f"phase_{label}"]
@@ -113,7 +114,7 @@ def transfer():
     if not NULL_SPAN[0] < null_hz < NULL_SPAN[1]:
         raise measure.MeasurementError(f"null at {null_hz / 1e6:.2f} MHz lies on the edge of the search span")
     values = {}
-    for label in AC_POINTS:
+    for label in points:
         values[f"mag_db_{label}"] = found[f"mag_{label}"][0]
         if label not in PHASE_FREE:
             values[f"phase_deg_{label}"] = found[f"phase_{label}"][0]
@@ -126,9 +127,9 @@ def transfer():
 # ============================================================================
 # Ripple at lock
 # ============================================================================
-def ripple():
+def ripple(settle_cycles=SETTLE_CYCLES, ripple_cycles=RIPPLE_CYCLES):
     """Precharge, then the divider and XOR running at the locked phase into the filter."""
-    stop = CLOSE_AT + (SETTLE_CYCLES + RIPPLE_CYCLES) * REF_PERIOD
+    stop = CLOSE_AT + (settle_cycles + ripple_cycles) * REF_PERIOD
 
     # clock rising edges at (k + 0.5) ring periods, release in a low phase
     first_clock = CLOSE_AT + 0.25 * RING_PERIOD
@@ -194,7 +195,7 @@ def ripple():
 
     # ripple over whole reference periods at the end
     t1 = stop
-    t0 = stop - RIPPLE_CYCLES * REF_PERIOD
+    t0 = stop - ripple_cycles * REF_PERIOD
     vctrl = waves["v(vctrl)"]
     r1in = waves["v(xdut.r1in)"]
     inside = (t >= t0) & (t <= t1)

@@ -43,19 +43,10 @@ def ring_points(code, vdd, folder, fractions=VCTRL_FRACTIONS):
 
 
 def filter_transfer():
-    """The loop filter's measured points and the fit to them.
-
-    transfer() measures at the labels of the bench's AC_POINTS, so the fit's
-    denser set stands there for the one call.
-    """
+    """The loop filter's measured points and the fit to them."""
     points = {f"fit{k:02d}": f for k, f in enumerate(FIT_POINTS)}
     points.update({"fitref": REF_FREQUENCY, "fitref2": 2 * REF_FREQUENCY})
-    kept = filter_bench.AC_POINTS
-    filter_bench.AC_POINTS = points
-    try:
-        values = filter_bench.transfer()
-    finally:
-        filter_bench.AC_POINTS = kept
+    values = filter_bench.transfer(points)
 
     values.update({f"{label}_hz": f for label, f in points.items()})
     frequency, response = model.response_from_points(values)
@@ -67,19 +58,6 @@ def filter_transfer():
     return fitted, {"filter_fit_error_db": error_db, "filter_fit_error_deg": error_deg,
                     "filter_dc_gain_db": 20 * np.log10(abs(fitted.dc_gain())),
                     "filter_null_mhz": values["null_mhz"], "filter_null_db": values["null_db"]}
-
-
-def filter_ripple(settle_cycles=None, ripple_cycles=None):
-    """The filter bench's ripple at lock, with its settling and measuring
-    lengths in reference cycles when given. ripple() reads them from the
-    module, so they stand there for the one call."""
-    kept = filter_bench.SETTLE_CYCLES, filter_bench.RIPPLE_CYCLES
-    filter_bench.SETTLE_CYCLES = settle_cycles or kept[0]
-    filter_bench.RIPPLE_CYCLES = ripple_cycles or kept[1]
-    try:
-        return filter_bench.ripple()
-    finally:
-        filter_bench.SETTLE_CYCLES, filter_bench.RIPPLE_CYCLES = kept
 
 
 def wrapped(time, period):

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from benches import filter as filter_bench  # noqa: E402
 from benches import injection, reach, ring_mismatch  # noqa: E402
 from benches import loop as loop_bench  # noqa: E402
 from wadil import bench, model, spice  # noqa: E402
@@ -48,7 +49,7 @@ def spur_loop(vdd, folder):
     points = loop_bench.ring_points(code, vdd, folder, VCTRL_FRACTIONS)
     loop, figures = loop_bench.ring_and_filter(code, points, vdd)
 
-    ripple = loop_bench.filter_ripple(RIPPLE_SETTLE_CYCLES, RIPPLE_CYCLES)
+    ripple = filter_bench.ripple(RIPPLE_SETTLE_CYCLES, RIPPLE_CYCLES)
     loop.ripple = {1: ripple["ripple_ref_mv"] * 1e-3, 2: ripple["ripple_ref2_mv"] * 1e-3}
     figures.update({"ripple_ref_mv": ripple["ripple_ref_mv"], "ripple_ref2_mv": ripple["ripple_ref2_mv"]})
     return loop, code, measured, figures
