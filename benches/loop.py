@@ -98,9 +98,13 @@ def ring_and_filter(code, points, vdd):
     return loop, figures
 
 
-def block_loop(vdd, folder, with_injection=True):
-    """The model's loop at this corner and seed, from fresh block runs."""
-    code, measured, _ = reach.pick_code(vdd, folder)
+def block_loop(vdd, folder, with_injection=True, picked=None):
+    """The model's loop at this corner and seed, from fresh block runs.
+
+    picked is the (code, measured) of a band pick that the caller has already
+    run at this corner and seed.
+    """
+    code, measured = picked or reach.pick_code(vdd, folder)[:2]
     loop, figures = ring_and_filter(code, ring_points(code, vdd, folder), vdd)
     if with_injection:
         loop.response, loop.alignment, injected = injection_response(code, measured, vdd)

@@ -20,6 +20,11 @@ POWERDOWN_NS = (15.0, 29.0)
 BIAS_FINAL_NS = 50.0
 BIAS_BAND = 0.01
 
+# At a 100 ps step the ring ran 0.74 % slow at fast against a 5 ps run, over
+# half a count of the search window, so the pick missed the searched code by
+# two. At 20 ps it is within 0.05 % (code 24, fast, extracted ring).
+MAX_STEP_PS = 20
+
 # ----------------------------------------------------------------------------
 # Bench body
 # ----------------------------------------------------------------------------
@@ -82,7 +87,7 @@ def simulate(name, codes, vctrl_fractions, vdd, folder, segment_ns=SEGMENT_NS):
     stop = RELEASE_NS + segments * segment_ns
     control = (
         "save v(p0) i(vring) v(nbias) v(fine) v(p1)\n"
-        f"tran 1n {stop}n 0 100p\n"
+        f"tran 1n {stop}n 0 {MAX_STEP_PS}p\n"
         f"wrdata {name}.txt v(p0) i(vring) v(nbias) v(fine) v(p1)\n"
     )
     text = spice.deck(f"Ring reach, {name}", body(codes, vctrl_fractions, vdd, segment_ns), control,

@@ -11,14 +11,22 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from benches import injection, reach  # noqa: E402
 from benches import loop as loop_bench  # noqa: E402
 from wadil import bench, measure, model, rawfile, spice  # noqa: E402
 
 NOISE_SWEEP   = "dec 10 1k 1g 1"
 OFFSETS       = np.logspace(3, np.log10(loop_bench.REF_FREQUENCY / 2), 400)
 JITTER_LOW    = 10e3
-REPORTED      = {"100khz": 100e3, "1mhz": 1e6}
+REPORTED      = {"100khz": 100e3, "1mhz": 1e6, "10mhz": 10e6}
 LOAD_CELLS    = 7
+
+# The phase response bends within less than the whole-period sweep's spacing
+# of a fortieth of a period, so a second sweep measures it at these fractions
+# of a ring period around the settled pulse, and the slope is fitted to every
+# measured point within SLOPE_WINDOW of it
+FINE_OFFSETS  = np.array([-0.01, -0.005, 0.0, 0.005, 0.01])
+SLOPE_WINDOW  = 0.0125
 
 CURRENT = re.compile(r"^i\((vfall|vrise)\)\s*=\s*(\S+)", re.MULTILINE)
 
@@ -116,6 +124,56 @@ def on_offsets(frequency, spectrum):
     return np.exp(np.interp(np.log(OFFSETS), np.log(frequency), np.log(spectrum)))
 
 
+def at_offset(offset, values):
+    return float(np.interp(np.log(offset), np.log(OFFSETS), values))
+
+
+# ============================================================================
+# Loop and injection
+# ============================================================================
+def injection_response(loop, code, measured, folder):
+    """Phase response over the ring period and close around the settled pulse,
+    set on the loop with its alignment. Returns the lag with no pulses and
+    the whole-period response alone."""
+    timed = injection.timing(1e-6 / measured[code])
+    free = injection.free_run(code, 1e-6 / measured[code])
+    period = free["period"]
+    edge = loop_bench.lock_edge(timed, free)
+    free_lag = model.settled(loop).lag
+
+    # Whole period first, at the injection bench's own positions
+    steps, placed, delays, _ = injection.sweep(code, free, timed["source_latency"])
+    whole = model.PhaseResponse(placed, steps, period)
+    loop.response = whole
+    loop.alignment = loop_bench.wrapped(float(np.mean(delays)) - edge, period)
+
+    # Then around the pulse that the loop settles on. The timing run's latency
+    # can miss the sweep's own by tens of picoseconds, so the settled pulse is
+    # taken from the first sweep and not from the timing run.
+    first = model.settled(loop, start_lag=free_lag).position
+    positions = loop_bench.wrapped(first + FINE_OFFSETS * period, period) / period
+    fine_steps, fine_placed, fine_delays, _ = injection.sweep(code, free, timed["source_latency"], positions)
+    steps = np.concatenate([steps, fine_steps])
+    placed = np.concatenate([placed, fine_placed])
+    loop.response = model.PhaseResponse(placed, steps, period)
+    loop.alignment = loop_bench.wrapped(float(np.mean(np.concatenate([delays, fine_delays]))) - edge, period)
+
+    np.savetxt(folder / "injection_response.csv", np.column_stack([placed, steps]) * 1e12, fmt="%.4f",
+               delimiter=",", header="position_ps,step_ps")
+    return free_lag, whole
+
+
+def remark(correction, shift):
+    if correction > 0:
+        action = f"removes {correction:.2g} of a phase error"
+    elif correction < 0:
+        action = f"adds {-correction:.2g} to a phase error"
+    else:
+        action = "leaves a phase error as it is"
+    return (f"note: one pulse at the settled position {action} a reference cycle, so the loop and "
+            f"injection curve lies {shift:+.3f} dB from the loop alone's at 100 kHz")
+
+
 # ============================================================================
 # Main
 # ============================================================================
@@ -123,11 +181,14 @@ def main():
     vdd = spice.corner()["vdd"]
     folder = spice.workdir("ring_noise")
 
-    # Loop, injection response and searched code from the loop model's block runs
-    loop, code, figures = loop_bench.block_loop(vdd, folder)
-    state = model.settled(loop)
-    corrections = {"injected": model.injection_correction(loop, state),
-                   "steepest": model.steepest_correction(loop.response)}
+    # Loop, injection and the settled pulse's slope
+    code, measured, _ = reach.pick_code(vdd, folder)
+    loop, _ = loop_bench.ring_and_filter(code, loop_bench.ring_points(code, vdd, folder), vdd)
+    free_lag, whole = injection_response(loop, code, measured, folder)
+    state = model.settled(loop, start_lag=free_lag)
+    slope, slope_error = model.local_slope(loop.response, state.position, SLOPE_WINDOW * loop.response.period)
+    corrections = {"injected": model.injection_correction(loop, slope),
+                   "steepest": model.steepest_correction(whole)}
 
     frequency, falling, rising, common, currents = stage_noise(code, vdd, folder)
     ring = model.RATIO * loop.ref_frequency
@@ -143,25 +204,33 @@ def main():
         curves[name] = curves["free"] + 10 * np.log10(model.noise_transfer(loop, OFFSETS, correction))
 
     margin, crossover = model.phase_margin(loop)
+    injected_margin, _ = model.injected_margin(loop, corrections["injected"])
     figures = [
         ("noise_code", code),
         ("stage_current_fall_ua", currents["vfall"] * 1e6),
         ("stage_current_rise_ua", currents["vrise"] * 1e6),
         ("ring_period_jitter_fs", model.period_jitter(falling, rising, ring) * 1e15),
+        ("phase_margin_deg", margin),
         ("crossover_mhz", crossover / 1e6),
+        ("alignment_error_ns", loop.alignment * 1e9),
+        ("free_lag_ps", free_lag * 1e12),
         ("settled_pulse_ns", state.position * 1e9),
+        ("settled_step_ps", state.step * 1e12),
+        ("injection_slope", slope),
+        ("injection_slope_error", slope_error),
         ("injection_correction", corrections["injected"]),
+        ("injected_margin_deg", injected_margin),
         ("steepest_correction", corrections["steepest"]),
     ]
     for label, offset in REPORTED.items():
-        at = int(np.argmin(np.abs(OFFSETS - offset)))
-        figures += [(f"{name}_pn_{label}_dbc", curve[at]) for name, curve in curves.items()]
-        figures.append((f"bias_share_{label}_pct", bias[at] / noise[at] * 100))
+        figures += [(f"{name}_pn_{label}_dbc", at_offset(offset, curve)) for name, curve in curves.items()]
+        figures.append((f"bias_share_{label}_pct", at_offset(offset, bias / noise) * 100))
     band = OFFSETS >= JITTER_LOW
     figures += [(f"{name}_jitter_ps", model.integrated_jitter(OFFSETS[band], curve[band], carrier) * 1e12)
                 for name, curve in curves.items() if name != "free"]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
+    print(remark(corrections["injected"], at_offset(100e3, curves["injected"] - curves["loop"])))
 
     np.savetxt(folder / "ring_noise.csv", np.column_stack([OFFSETS, *curves.values()]), fmt="%.6g",
                delimiter=",", header="offset_hz," + ",".join(f"{name}_dbc" for name in curves))

@@ -67,11 +67,11 @@ def pwl(points, vdd, start=0):
     return "pwl(" + " ".join(text) + ")"
 
 
-def data_steps():
+def data_steps(start=DATA_START):
     steps, level = [], 0
     for index, bit in enumerate(PATTERN):
         if bit != level:
-            steps.append((DATA_START + index * BIT_TIME, bit))
+            steps.append((start + index * BIT_TIME, bit))
             level = bit
     return steps
 
@@ -79,10 +79,13 @@ def data_steps():
 # ============================================================================
 # Deck
 # ============================================================================
-def body(vdd, release=RELEASE, data=True, search=None):
-    """Pins, macro, match and RTL; search is the (start, width) of a search pulse."""
+def body(vdd, release=RELEASE, data=True, search=None, data_start=DATA_START, pd_steps=()):
+    """Pins, macro, match and RTL; search is the (start, width) of a search pulse.
+
+    pd falls at release and then follows pd_steps, (time, level) pairs.
+    """
     half = REF_PERIOD / 2
-    data_source = pwl(data_steps(), vdd) if data else "0"
+    data_source = pwl(data_steps(data_start), vdd) if data else "0"
     search_source = pwl([(search[0], 1), (search[0] + search[1], 0)], vdd) if search else "0"
     return f"""
 * ============================================================================
@@ -93,7 +96,7 @@ vref    ref_src    0 pulse(0 {vdd} 10n 100p 100p {half - 100e-12:.5e} {REF_PERIO
 rref    ref_src    ref 50
 vdata   data_src   0 {data_source}
 rdata   data_src   data 50
-vpd     pd_src     0 {pwl([(release, 0)], vdd, start=1)}
+vpd     pd_src     0 {pwl([(release, 0), *pd_steps], vdd, start=1)}
 rpd     pd_src     pd 1k
 vsearch search_src 0 {search_source}
 rsearch search_src search 1k
@@ -191,12 +194,12 @@ def main():
     folder = spice.workdir("transmit")
 
     # Band code by the search's rule from a ring pre-run, set as the register's reset code
-    code, _, _ = reach.pick_code(vdd, folder)
+    code, measured, _ = reach.pick_code(vdd, folder)
 
     # The model's block runs go alongside the whole-circuit run, one ngspice each
     (folder / "model").mkdir(exist_ok=True)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(loop_bench.block_loop, vdd, folder / "model")
+        blocks = pool.submit(loop_bench.block_loop, vdd, folder / "model", picked=(code, measured))
         log, data = whole_circuit_run(folder, "transmit", "Wadil transmit bench", body(vdd), control(),
                                       SAVED, [f"-Pband_search.RESET_CODE={code}"])
         loop, _, _ = blocks.result()

@@ -387,8 +387,8 @@ The runs are the following.
      - search bench under signoff sim after run A, with the sparse solver
        that it now runs, one corner a run, 2026-12-22
    * - E
-     - ring_noise bench at tt, single run of 2026-12-22 outside CI, on the
-       ring before the shields of design note 6.9 (table below)
+     - ring_noise bench at tt, single run of 2026-12-22 outside CI, with
+       the present extracted ring in the loop model (table below)
    * - F
      - scripts/plot_datasheet.py (tuning and drift on the reach bench's
        decks, present extracted ring, tt; precharge on the glue, loop_filter
@@ -409,17 +409,16 @@ starving currents. Each edge moves by the charge of that noise over the
 edge, divided by the current. The stages' own noise is summed over the
 eighteen edges of a period, and the shared bias moves all of them together.
 The carrier (nine times the ring) is then shaped by the loop's closed-loop
-high-pass from the loop model, and by the loop with the injection taken as a
-first-order correction once per reference cycle, whose share per pulse is the
-slope of the injection bench's phase response at the settled pulse position.
-The noise of the reference, divider, XOR, loop filter and vpre is not
-included. Run E was made on the ring before the shields of the ring rows were
-added. On the present ring the bench stops, because the model's settled
-pulse sits where the injection's phase response falls, and the estimate
-takes only a pulse that corrects the phase. This stands in signoff/pending.
+high-pass from the loop model, which is built on block runs of the extracted
+ring. With the injection, each pulse is taken as a first-order correction
+once per reference cycle. Its share is the negative of the phase response's
+slope at the pulse position where the loop model settles, fitted to
+injection runs at five positions within a hundredth of a ring period of that
+pulse. The noise of the reference, divider, XOR, loop filter and vpre is not
+included.
 
 The table below gives the estimate at tt (model with .noise of the
-schematic stage, run E).
+schematic stage and block runs of the extracted ring, run E).
 
 .. list-table::
    :header-rows: 1
@@ -429,27 +428,31 @@ schematic stage, run E).
      - Loop alone
      - Loop and injection
    * - Carrier phase noise at 100 kHz (dBc/Hz)
-     - -53.1
-     - -74.9
-     - -74.9
+     - -53.2
+     - -75.0
+     - -75.2
    * - Carrier phase noise at 1 MHz (dBc/Hz)
-     - -82.3
-     - -82.5
-     - -82.5
+     - -82.2
+     - -82.6
+     - -82.8
+   * - Carrier phase noise at 10 MHz (dBc/Hz)
+     - -107.6
+     - -107.6
+     - -107.6
    * - rms jitter, 10 kHz to 10.17 MHz (ps)
      -
-     - 36.6
-     - 36.6
+     - 36.4
+     - 35.7
 
 The shared bias carries 95 % of the ring's frequency noise at 1 MHz, and
 the flicker noise of the PMOS replica diode in ring_bias (xrdiode, 0.34 by
 0.4 um), which sets every PMOS starving current, carries 65 % on its own.
-The ring's period jitter from the stages' white noise is 1.49 ps rms. At lock the pulse settles 0.31 ns after
-p0's falling edge, where the phase response is flat, and one pulse removes
-only 5.2e-5 of a phase error. At the response's steepest slope it would
-remove 1.3 %, a corner near 43 kHz, and the loop and injection would give
--75.2 dBc/Hz at 100 kHz and 35.5 ps. The injection's benefit to the phase
-noise is therefore negligible at tt, and the loop (crossover 1.12 MHz)
+The ring's period jitter from the stages' white noise is 1.49 ps rms. At
+lock the pulse settles 0.19 ns ahead of p0's falling edge, on the falling
+flank of the phase response, and one pulse removes 0.89 % of a phase error
+(standard error 0.09 %). At the response's steepest slope it would remove
+1.29 %. The injection therefore lowers the phase noise by 0.2 dB at 100 kHz
+and 1 MHz, and the loop (crossover 1.12 MHz, 54 degrees of phase margin)
 sets the close-in noise.
 
 5 Special cases and limits of use

@@ -437,6 +437,28 @@ which moved the reference spur from 67.6 to 73.4 dBc. The pulses are now
 placed from the reference source's own latency, because placing them from
 the driven reference had put them 0.147 ns late.
 
+4.17 Injection slope at the settled pulse
+-----------------------------------------
+
+On the present ring the ring_noise bench stopped with a share of -4.7e-4 of
+a phase error a cycle (ring_noise, tt, extracted ring, reach bench at a
+100 ps step, 2026-12-22, outside CI). It took the share from the
+whole-period injection sweep, whose points near the edge lie a fortieth of a
+ring period apart, and refused any share that was not positive. The bench
+now sweeps five more pulses within a hundredth of a ring period of the
+settled pulse and fits the slope to every measured point within 123 ps of
+it. A share of either sign is used as long as the loop with it keeps a
+positive phase margin, and a pulse that settles where the measured points do
+not lie on both sides of it stops the bench. On the same inputs the pulse
+settles 1.10 ns ahead of p0's falling edge with a slope of -3.8e-4 and a
+standard error of 1.4e-3, so the curve with injection lies within 0.01 dB of
+the loop alone. With the reach bench at a 20 ps step (note 7.9) the loop
+model's lag with no pulses moves from +814 to -98 ps, and the pulse settles
+0.19 ns ahead of the edge, where one pulse removes 0.89 % of a phase error
+and the phase noise at 100 kHz and 1 MHz falls by 0.2 dB (same bench and
+date). The whole-period sweep alone had given 1.3 % there, because its
+nearest points bracket the steepest part of the response.
+
 5 Combiner and match
 ====================
 
@@ -757,12 +779,20 @@ code offset of 1, from a tie at a count of 80 (search, tt, 1312 s).
 -----------------------
 
 With the shielded ring and the 10 ps RTL precision the search found code 26
-at fast, where the pre-run's count rule picks 24, against the project row of
-an offset of 0 or 1. The residual was -0.72 %, inside the 2.7 % row, and tt
-and slow gave offsets of 1 and 0 (search, signoff sim, 2026-12-22). The fast
-bank's largest step is 1.81 % against 1.25 % a count of the 16-cycle window
-(reach, fast). The cause was not traced further, and the row is listed as
-pending.
+at fast, where the pre-run's count rule picked 24, against the project row of
+an offset of 0 or 1 (search, signoff sim, 2026-12-22). The search's windows
+put code 24 at +1.11 % and code 25 at +0.21 %, while the pre-run put code
+24 at +0.05 %. The pre-run's ring decks ran at a 100 ps step, and the same
+deck for code 24 gave +0.05, +0.50, +0.79, +0.82 and +0.84 % at 100, 60, 20,
+10 and 5 ps (fast, extracted ring). At 100 ps the ring ran 0.8 % slow, more
+than half a count of the 16-cycle window. The reach bench's ring decks, and
+so every band pick, now run at a 20 ps step, which costs about 100 CPU s
+more a pick. The pick at fast is then 25, and the search found 26, 17 and 2
+against picks of 25, 16 and 2 at fast, tt and slow, offsets of 1, 1 and 0,
+with residuals of -0.72, -1.10 and +0.33 % (search, signoff sim, one corner
+a run, 2026-12-22). At tt and fast the offset of one comes from the count's
+own quantization, because code 17 at tt (-1.10 %, 79.1 cycles) and code 26
+at fast (-0.72 %, 79.4 cycles) each counted 80 in a window.
 
 8 Crossings
 ===========

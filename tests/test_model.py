@@ -251,3 +251,79 @@ def test_unstable_loop_does_not_settle():
                       cascade(250e3, 300e3, 360e3))
     with pytest.raises(ModelError):
         model.settled(loop, cycles=400)
+
+
+# ----------------------------------------------------------------------------
+# Injection in the phase-noise estimate
+# ----------------------------------------------------------------------------
+
+def sine_response(amplitude, points=400):
+    positions = np.linspace(-RING_PERIOD / 2, RING_PERIOD / 2, points, endpoint=False)
+    return model.PhaseResponse(positions, amplitude * np.sin(2 * np.pi * positions / RING_PERIOD), RING_PERIOD)
+
+
+def test_local_slope_of_a_line():
+    positions = np.linspace(-RING_PERIOD / 2, RING_PERIOD / 2, 41, endpoint=False)
+    response = model.PhaseResponse(positions, 1e-13 + 2e-3 * positions, RING_PERIOD)
+    slope, error = model.local_slope(response, 0.1 * RING_PERIOD, 0.06 * RING_PERIOD)
+    assert slope == pytest.approx(2e-3, rel=1e-9)
+    assert error < 1e-9
+
+
+def test_local_slope_error_of_scattered_steps():
+    # alternating scatter on a flat response leaves the line flat
+    spacing = 0.01 * RING_PERIOD
+    scatter = 0.1e-12
+    positions = spacing * np.arange(-2, 3)
+    response = model.PhaseResponse(positions, scatter * np.array([1, -1, 1, -1, 1]), RING_PERIOD)
+    slope, error = model.local_slope(response, 0.0, 2.5 * spacing)
+    residual = scatter * np.array([1, -1, 1, -1, 1]) - scatter / 5
+    assert slope == pytest.approx(0.0, abs=1e-15)
+    assert error == pytest.approx(np.sqrt(np.sum(residual ** 2) / 3 / (10 * spacing ** 2)), rel=1e-9)
+
+
+def test_local_slope_across_the_period_end():
+    amplitude = 5e-12
+    slope, _ = model.local_slope(sine_response(amplitude), 0.499 * RING_PERIOD, 0.01 * RING_PERIOD)
+    expected = 2 * np.pi * amplitude / RING_PERIOD * math.cos(2 * np.pi * 0.499)
+    assert slope == pytest.approx(expected, rel=1e-3)
+
+
+def test_local_slope_needs_points_on_both_sides():
+    positions = np.linspace(-0.1, 0.0, 5) * RING_PERIOD
+    response = model.PhaseResponse(positions, np.zeros(5), RING_PERIOD)
+    with pytest.raises(ModelError):
+        model.local_slope(response, 0.05 * RING_PERIOD, 0.2 * RING_PERIOD)
+
+
+def integrator_loop(crossover=1e6):
+    return model.Loop(REF_FREQUENCY, VDD, linear_ring(integrator_kvco(crossover), REF_FREQUENCY * 5), UNITY)
+
+
+def test_no_injection_keeps_the_loop_margin():
+    loop = integrator_loop()
+    margin, crossover = model.injected_margin(loop, 0.0)
+    expected_margin, expected_crossover = model.phase_margin(loop)
+    assert margin == pytest.approx(expected_margin, abs=0.05)
+    assert crossover == pytest.approx(expected_crossover, rel=1e-3)
+
+
+def test_injection_adds_to_the_close_in_rejection():
+    correction = 0.1
+    offset = 1e3
+    corner = 1e6 + correction * REF_FREQUENCY / (2 * np.pi)
+    transfer = model.noise_transfer(integrator_loop(), offset, correction)
+    assert transfer == pytest.approx((offset / corner) ** 2, rel=0.01)
+
+
+def test_small_wrong_sign_slope_is_kept():
+    loop = integrator_loop()
+    assert model.injection_correction(loop, 0.1) == pytest.approx(-0.1)
+    _, crossover = model.injected_margin(loop, -0.1)
+    assert crossover == pytest.approx(1e6 - 0.1 * REF_FREQUENCY / (2 * np.pi), rel=0.01)
+
+
+def test_wrong_sign_slope_beyond_the_loop_pull_raises():
+    # the loop alone removes 2 pi 1 MHz / fref, about 0.31 of an error a cycle
+    with pytest.raises(ModelError):
+        model.injection_correction(integrator_loop(), 0.5)

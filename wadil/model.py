@@ -529,17 +529,78 @@ def phase_noise_dbc(offset, frequency_noise, carrier):
     return 10 * np.log10(carrier ** 2 * np.asarray(frequency_noise) / (2 * offset ** 2))
 
 
-def injection_correction(loop, state, share=1e-3):
-    """Share of a ring phase error that one pulse removes, from the phase response's slope.
+def local_slope(response, position, window):
+    """Slope of the step against the pulse position, and its standard error,
+    from a line through every measured point within window (s) of position.
+
+    The points must lie on both sides of position, because a slope carried
+    past the last measured point is not a measurement.
+    """
+    offsets = (response.positions - position + response.period / 2) % response.period - response.period / 2
+    near = np.abs(offsets) <= window
+    if near.sum() < 3 or not np.any(offsets[near] < 0) or not np.any(offsets[near] > 0):
+        raise ModelError(f"the pulse settles at {position * 1e9:.3f} ns, where the measured positions within "
+                         f"{window * 1e12:.0f} ps do not lie on both sides of it")
+    x, y = offsets[near], response.steps[near]
+    slope, intercept = np.polyfit(x, y, 1)
+    residual = y - (slope * x + intercept)
+    error = np.sqrt(np.sum(residual ** 2) / (x.size - 2) / np.sum((x - x.mean()) ** 2))
+    return float(slope), float(error)
+
+
+def injected_gain(loop, offset, correction=0.0):
+    """Open-loop gain L + I of the loop with a once-a-cycle injection.
+
+    The injection takes a share of the phase error once a reference cycle, a
+    first-order discrete-time correction I(z) = c z^-1 / (1 - z^-1). A
+    negative share (a pulse on a rising slope) pushes the error further.
+    """
+    offset = np.asarray(offset, dtype=float)
+    gain = open_loop(loop, offset)
+    if correction:
+        z = np.exp(2j * np.pi * offset / loop.ref_frequency)
+        gain = gain + correction / (z - 1)
+    return gain
+
+
+def injected_margin(loop, correction, low=1e3, points=20000):
+    """Worst phase margin (deg) and its crossing (Hz) of L + I up to half the reference.
+
+    Both terms are integrators at low offsets, so a negative share larger
+    than the loop's own pull reverses the sum's sign and the loop cannot hold.
+    """
+    frequency = np.logspace(np.log10(low), np.log10(loop.ref_frequency / 2), points)
+    gain = injected_gain(loop, frequency, correction)
+    if np.real(gain[0] * 2j * np.pi * frequency[0]) <= 0:
+        raise ModelError(f"a correction of {correction:.3g} per cycle outweighs the loop's own pull, "
+                         "so the loop does not hold the phase")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1 or magnitude[-1] >= 1:
+        raise ModelError(f"with a correction of {correction:.3g} per cycle the loop gain does not "
+                         f"cross one between {low:g} Hz and half the reference")
+
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    margins = []
+    for k in crossings:
+        share = np.log(magnitude[k]) / np.log(magnitude[k] / magnitude[k + 1])
+        at = frequency[k] * (frequency[k + 1] / frequency[k]) ** share
+        margins.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), at))
+    return min(margins)
+
+
+def injection_correction(loop, slope):
+    """Share of a ring phase error that one pulse removes, from the local slope of the phase response.
 
     A lag e moves the pulse to alignment - e, so the step changes by -slope e
-    and the error after the pulse is (1 + slope) e.
+    and the error after the pulse is (1 + slope) e. A share of either sign is
+    kept as long as the loop with it stays stable.
     """
-    delta = share * loop.response.period
-    slope = (loop.response.step(state.position + delta) - loop.response.step(state.position - delta)) / (2 * delta)
     correction = -float(slope)
-    if not 0 < correction < 2:
-        raise ModelError(f"the pulse's correction {correction:.3g} per cycle does not hold the lock")
+    margin, _ = injected_margin(loop, correction)
+    if margin <= 0:
+        raise ModelError(f"a correction of {correction:.3g} per cycle leaves the loop "
+                         f"{margin:.1f} degrees of phase margin")
     return correction
 
 
@@ -550,17 +611,8 @@ def steepest_correction(response, points=4001):
 
 
 def noise_transfer(loop, offset, correction=0.0):
-    """Ring phase noise transfer |1 / (1 + L + I)|^2 of the loop, with injection when correction > 0.
-
-    The injection takes a share of the phase error once a reference cycle, a
-    first-order discrete-time correction I(z) = c z^-1 / (1 - z^-1).
-    """
-    offset = np.asarray(offset, dtype=float)
-    gain = open_loop(loop, offset)
-    if correction:
-        z = np.exp(2j * np.pi * offset / loop.ref_frequency)
-        gain = gain + correction / (z - 1)
-    return np.abs(1 / (1 + gain)) ** 2
+    """Ring phase noise transfer |1 / (1 + L + I)|^2 of the loop, with injection when correction is not zero."""
+    return np.abs(1 / (1 + injected_gain(loop, offset, correction))) ** 2
 
 
 def integrated_jitter(offset, dbc, carrier):
