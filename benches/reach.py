@@ -22,8 +22,10 @@ BIAS_BAND = 0.01
 
 # At a 100 ps step the ring ran 0.74 % slow at fast against a 5 ps run, over
 # half a count of the search window, so the pick missed the searched code by
-# two. At 20 ps it is within 0.05 % (code 24, fast, extracted ring).
-MAX_STEP_PS = 20
+# two. At 20 ps it is within 0.05 % (code 24, fast, extracted ring). The span
+# run only guesses the code and gives the coarse range, so it keeps 100 ps.
+MAX_STEP_PS  = 20
+SPAN_STEP_PS = 100
 
 # ----------------------------------------------------------------------------
 # Bench body
@@ -80,14 +82,14 @@ def body(codes, vctrl_fractions, vdd, segment_ns):
 # ----------------------------------------------------------------------------
 # Simulation and measurement
 # ----------------------------------------------------------------------------
-def simulate(name, codes, vctrl_fractions, vdd, folder, segment_ns=SEGMENT_NS):
+def simulate(name, codes, vctrl_fractions, vdd, folder, segment_ns=SEGMENT_NS, step_ps=MAX_STEP_PS):
     segments = max(len(codes), len(vctrl_fractions))
     codes = list(codes) + [codes[-1]] * (segments - len(codes))
     vctrl_fractions = list(vctrl_fractions) + [vctrl_fractions[-1]] * (segments - len(vctrl_fractions))
     stop = RELEASE_NS + segments * segment_ns
     control = (
         "save v(p0) i(vring) v(nbias) v(fine) v(p1)\n"
-        f"tran 1n {stop}n 0 {MAX_STEP_PS}p\n"
+        f"tran 1n {stop}n 0 {step_ps}p\n"
         f"wrdata {name}.txt v(p0) i(vring) v(nbias) v(fine) v(p1)\n"
     )
     text = spice.deck(f"Ring reach, {name}", body(codes, vctrl_fractions, vdd, segment_ns), control,
@@ -199,14 +201,15 @@ def pick_code(vdd, folder):
     the pick has both neighbours measured. The pick follows the search's own
     rule: the count nearest 80, and at a tie the lower (faster) code.
     """
-    time, p0, supply, bias, fine, segments, _ = simulate("span", [0, 31], [0.5], vdd, folder, SPAN_SEGMENT_NS)
+    time, p0, supply, bias, fine, segments, _ = simulate("span", [0, 31], [0.5], vdd, folder, SPAN_SEGMENT_NS,
+                                                         SPAN_STEP_PS)
     (f_code0, _), (f_code31, _) = segment_figures(time, p0, supply, segments, vdd, "span", SPAN_SEGMENT_NS)
     span = dict(time=time, p0=p0, supply=supply, bias=bias, fine=fine, f_code0=f_code0, f_code31=f_code31)
 
     # Delay is close to linear in code, so the period is too
     slope = (1 / f_code31 - 1 / f_code0) / 31
     guess = int(round((1 / TARGET_MHZ - 1 / f_code0) / slope))
-    measured = {0: f_code0, 31: f_code31}
+    measured = {}
     for _ in range(4):
         codes = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 31 and c not in measured]
         if codes:
