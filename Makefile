@@ -58,5 +58,18 @@ test: all
 signoff: all
 	signoff run $(SIGNOFF)
 
+# ============================================================================
+# Whole-circuit benches outside CI
+# ============================================================================
+# These run outside CI, at tt unless SIGNOFF_CORNER is set. At tt with the
+# extracted ring search_data took about 64 CPU minutes and search_abort 34.
+.PHONY: search_data search_abort
+
+search_data:
+	$(PYTHON) benches/search_data.py
+
+search_abort:
+	$(PYTHON) benches/search_abort.py
+
 clean:
 	rm -rf build

@@ -580,6 +580,76 @@ five seeds (spurs bench under signoff sim, 2026-12-22, extracted ring), so two
 fast seeds still miss the row on mismatch. The ring-rate sidebands of the
 transmit run rose from 35.7 to 66.8 dBc at tt (transmit, tt, outside CI).
 
+5.12 Ring-rate spur carried by the ring's devices
+-------------------------------------------------
+
+After note 5.11 the ring-rate spur was 28.8 and 29.8 dBc for fast seeds 2
+and 3 against the 30 dBc row (CI run of 2026-12-22). Each device group was
+held to nominal in turn in the spurs bench's ring and combiner deck, and the
+upper sideband, the worse one in every run, was split into one phasor a
+group. The groups were held with copies of the kit's device subcircuits that
+take their random draws and discard them, because a device with mm_ok=0
+takes no draw and every later device then receives another sample.
+
+The table below gives each group's contribution as the root mean square over
+seeds 1 to 5, in thousandths of the carrier, against 31.6 for the 30 dBc row
+(extracted ring, each seed at the code and model header of its CI run,
+2026-12-22, outside CI).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - fast
+     - tt
+     - slow
+   * - Starving devices
+     - 19.7
+     - 15.7
+     - 15.1
+   * - Switching pair
+     - 20.7
+     - 19.2
+     - 18.1
+   * - Combiner tap buffer
+     - 10.1
+     - 10.2
+     - 12.4
+   * - Combiner gate driver
+     - 4.4
+     - 5.0
+     - 7.4
+
+Every other group gives 0.7 or less. At fast the fixed NMOS acts through its
+threshold and the PMOS starving device mostly through the kit's 2 nm length
+mismatch on its 0.4 um channel. In the pair the NMOS acts through its
+threshold and the 0.13 um PMOS mostly through length mismatch (fast, seeds 1
+to 3). With no mismatch in the combiner at all, seed 2 still gives 27.3, 29.0
+and 29.2 dBc at fast, tt and slow, so the row cannot be met in the combiner.
+
+With the sizes unchanged and the draws scaled in the deck, half the mismatch
+of the starving devices, 0.7 of the pair's, 0.6 of the buffer NMOS's and half
+of the driver's give 33.3 to 42.0 dBc for every seed at the three corners.
+That takes four times the area of the starving devices, whose longer
+channels move their current off the ring_bias replicas (the starving devices
+at twice their width and length ran the ring 11 % fast at code 26, fast,
+seed 1). It also takes twice the pair's gate area, about 9 fF more on every
+ring node (estimate), and so more ring current for the same band. A 0.2 um
+PMOS in the pair alone gave 30.6 to 40.1 dBc for the five fast seeds, but
+slowed the ring by 10.7 % at a fixed code, which the slow corner's band
+(code 2, 6 % above the target at code 0) cannot give up. This redesign of the
+ring cell, its bias and its layout was not made.
+
+With every device at nominal the same deck gives a pulse-spacing spread of
+3.50 to 5.11 ps at tt (codes 15 to 17), so the extracted ring misses the
+3.3 ps ring_spacing row without mismatch.
+
+Standalone runs with SIGNOFF_SEED set had drawn no mismatch for the
+resistors and capacitors, so the MOS devices took other samples than under
+signoff (fast seed 2 gave 45.9 dBc standalone and 28.8 under signoff). The
+model header written outside signoff now loads the passives' mismatch
+sections too.
+
 6 Ring layout
 =============
 
@@ -874,3 +944,37 @@ is listed as pending.
 The load carries 91 mV peak to peak on each one and nothing on the zero. The
 envelope starts 12.5 ns after the data edge and reaches 90 % 30 ns after it,
 well inside a 333 ns bit, and there is no carrier before the first one.
+
+10 Search and mode changes on the whole circuit
+================================================
+
+10.1 Search then data without power-down
+----------------------------------------
+
+The search_data bench runs a search from reset with pd low and then sends
+1 1 0 1 at 3 Mb/s once ready is high, with no power-down in between. The
+search kept code 16 after windows at codes 16, 24, 20, 18, 17 and 16, and
+searching fell 126.5 reference cycles after the request. The last p0 edge
+came 51 ns before searching fell and the next 50 ns after it, so the park
+held the ring as planned. The first periods after the park were 8.78, 9.63
+and 9.72 ns against 9.84 ns. The ring locked 0.723 us after the search ended,
+and ready rose 2.902 us (59 reference cycles) after it, 2.18 us after lock.
+The divider made no divide error after lock, no bit was wrong, and the two
+leading ones gave -14.11 dBm with a carrier error of 44.9 ppm. The load
+carried no carrier during the search or the wake-up. The run used 3844 s of
+CPU time, because one ngspice transient takes one step limit, so the 20 ps of
+the transmit bench holds over the search as well (search_data, tt, extracted
+ring, 2026-12-22, outside CI).
+
+10.2 Search aborted by pd
+-------------------------
+
+The search_abort bench starts a search from reset and raises pd at 2.12 us,
+in the middle of the second counting window, while the bank carries the
+trial code 24. It holds pd high for 250 ns and releases it with data low.
+The reset code was the band pick, code 16. The bank returned from 24 to 16
+0.2 ns after pd crossed half the supply, and it held 16 through the
+power-down and the wake-up. searching fell with the abort and stayed low,
+and ready stayed low because no search had completed. The ring locked
+0.803 us after release, and the divider made no divide error (search_abort,
+tt, extracted ring, 2026-12-22, outside CI, 1943 s).

@@ -122,8 +122,8 @@ as built, and the result is given in the last column.
      - The search ends by parking the ring and divider for two reference
        cycles and then releasing them through the release flip-flop, like any
        wake-up. Ready rises 59 reference cycles (2.90 us) after the search ends.
-     - The search_logic bench (logic_bench row), and a whole-circuit run with
-       data after ready (pending).
+     - The search_logic bench (logic_bench row), and the search_data bench
+       outside CI (design note 10.1).
    * - S4
      - Under the spur budget the injection corrects nothing the loop does not
        already correct, and a dead pulse generator would pass every row.
@@ -143,7 +143,8 @@ as built, and the result is given in the last column.
        code, which is written only when a search completes, and the bank
        returns to the retained code on an abort.
      - The search_logic bench, which aborts searches with pd at random
-       cycles (logic_bench row).
+       cycles (logic_bench row), and the search_abort bench outside CI
+       (design note 10.2).
 
 
 3 Findings on the first transistor circuit

@@ -56,14 +56,18 @@ def header_text():
     c = corner()
     process = c["process"]
     seed = os.environ.get("SIGNOFF_SEED")
-    devices = f"mos_{process}_mismatch" if seed else f"mos_{process}"
+
+    # Passives take their draws too, as in signoff's header, so that a seed
+    # gives every device the same sample in a run outside signoff.
+    mismatch = "_mismatch" if seed else ""
+    devices = f"mos_{process}{mismatch}"
     lines = [
         f"* {c['name']}",
         f".lib {MODELS}/cornerMOSlv.lib {devices}",
         f".lib {MODELS}/cornerMOShv.lib {devices}",
-        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}{mismatch}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}{mismatch}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}{mismatch}",
         f".lib {MODELS}/cornerDIO.lib dio_{'tt' if process == 'tt' else process}",
         f".include {MODELS}/sg13g2_bondpad.lib",
         f".option seed={seed or 1}",
