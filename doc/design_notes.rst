@@ -441,23 +441,48 @@ the driven reference had put them 0.147 ns late.
 -----------------------------------------
 
 On the present ring the ring_noise bench stopped with a share of -4.7e-4 of
-a phase error a cycle (ring_noise, tt, extracted ring, reach bench at a
-100 ps step, 2026-12-22, outside CI). It took the share from the
-whole-period injection sweep, whose points near the edge lie a fortieth of a
-ring period apart, and refused any share that was not positive. The bench
-now sweeps five more pulses within a hundredth of a ring period of the
-settled pulse and fits the slope to every measured point within 123 ps of
-it. A share of either sign is used as long as the loop with it keeps a
-positive phase margin, and a pulse that settles where the measured points do
-not lie on both sides of it stops the bench. On the same inputs the pulse
-settles 1.10 ns ahead of p0's falling edge with a slope of -3.8e-4 and a
-standard error of 1.4e-3, so the curve with injection lies within 0.01 dB of
-the loop alone. With the reach bench at a 20 ps step (note 7.9) the loop
-model's lag with no pulses moves from +814 to -98 ps, and the pulse settles
-0.19 ns ahead of the edge, where one pulse removes 0.89 % of a phase error
-and the phase noise at 100 kHz and 1 MHz falls by 0.2 dB (same bench and
-date). The whole-period sweep alone had given 1.3 % there, because its
-nearest points bracket the steepest part of the response.
+a phase error a cycle (ring_noise, tt, extracted ring, 2026-12-22, outside
+CI). It took the share from the whole-period injection sweep, whose points
+near the edge lie a fortieth of a ring period apart, and refused any share
+that was not positive. The bench now sweeps five more pulses within a
+hundredth of a ring period of the settled pulse and fits the slope to every
+measured point within 123 ps of it. A share of either sign is used as long
+as the loop with it keeps a positive phase margin, and a pulse that settles
+where the measured points do not lie on both sides of it stops the bench.
+The pulse settles 1.10 ns ahead of p0's falling edge with a slope of -3.8e-4
+and a standard error of 1.4e-3, so the curve with injection lies within
+0.01 dB of the loop alone (same bench and date). With the model's ring runs
+at a 20 ps step (note 4.18) the pulse settled 0.19 ns ahead of the edge, on
+the falling flank, where one pulse removed 0.89 % of a phase error and the
+phase noise at 100 kHz and 1 MHz fell by 0.2 dB.
+
+4.18 Model inputs and the wake-up row
+-------------------------------------
+
+With the band pick's ring decks at 20 ps (note 7.9) the model's ring runs
+were first moved to 20 ps as well. The transmit bench at tt then gave a
+modelled wake-up of 0.935 us against 0.681 us on the transistors, 37 %
+against the 20 % row, and 14.2 % at slow (transmit, signoff sim, extracted
+ring, 2026-12-22). The model's settled pulse sat 0.19 ns ahead of p0's
+falling edge, where the transistors put it 0.46 ns after it, and the
+transistors held vctrl 12 mV lower than the model.
+
+Two causes were found. The ring runs at 100 ps run the ring about 0.7 %
+slow (note 7.9). The ring runs also load each phase with a replica of the
+combiner's buffer, while in the whole circuit the combiner with data low
+runs the ring 0.50 % faster (102.25 against 101.74 MHz at code 16, vctrl at
+half the supply, tt, ring and combiner deck against the reach deck, both at
+20 ps). With the model's frequencies raised by 0.5 % the settled pulse sits
+0.42 ns after the edge and vctrl at 0.584 V, against 0.46 ns and 0.585 V on
+the transistors, but the modelled wake-up stays at 0.935 us. The modelled
+period runs about one reference cycle behind the transistors' during
+pull-in, and its undershoot reaches 0.063 % against the transistors' 0.045 %,
+so it leaves the 0.05 % band five cycles later. The row was met with the
+100 ps inputs because their undershoot happened to stay inside the band.
+
+The model's ring runs keep the 100 ps step with which the row was met, and
+the finding stands in the pending list (model_ring_inputs). The model's
+damping during pull-in must be corrected before its inputs are.
 
 5 Combiner and match
 ====================
