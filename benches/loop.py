@@ -30,19 +30,13 @@ FIT_LIMIT_DEG = 3.0
 # Wake-up run length, about 4.9 us
 WAKEUP_CYCLES = 100
 
-# The model's ring runs keep the 100 ps step with which its wake-up row was
-# met. At the band pick's 20 ps the modelled wake-up at tt is 37 % late, and
-# that stands in the pending list (design note 4.18).
-RING_STEP_PS  = 100
-
 
 # ============================================================================
 # Block runs
 # ============================================================================
 def ring_points(code, vdd, folder, fractions=VCTRL_FRACTIONS):
     """Free-running ring frequency (Hz) against vctrl (V) at the searched code."""
-    time, p0, supply, _, _, segments, _ = reach.simulate("loop_fine", [code], fractions, vdd, folder,
-                                                         step_ps=RING_STEP_PS)
+    time, p0, supply, _, _, segments, _ = reach.simulate("loop_fine", [code], fractions, vdd, folder)
     figures = reach.segment_figures(time, p0, supply, segments, vdd, "loop_fine")
     return tuple((fraction * vdd, frequency * 1e6)
                  for fraction, (frequency, _) in zip(fractions, figures))

@@ -124,6 +124,11 @@ xstiff_hi stiff_hi vpre     vss rppd w=0.5u l=96u
 xstiff_lo vpre     stiff_lo vss rppd w=0.5u l=96u
 xsw_lo    stiff_lo searching_l vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
+* Each release pulled vpre down 15 mV, and the weak divider took over a
+* microsecond to restore it, so the ring ran 0.5 % fast through the wake-up.
+* 0.5 pF holds the step to 3 to 6 mV.
+xvpre_dec vpre     vss      cap_cmim w=18u l=18u
+
 * ============================================================================
 * Search core supply
 * ============================================================================
