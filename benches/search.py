@@ -46,6 +46,16 @@ def code_at(data, vdd, index):
     return sum(1 << (4 - n) for n, name in enumerate(CODE_LINES) if data[name][index] > vdd / 2)
 
 
+def kept_code(data, vdd):
+    """The code on the bank after the search, which must have started and ended."""
+    searching = data["v(searching_l)"] > vdd / 2
+    if not searching.any():
+        raise measure.MeasurementError("the search never started")
+    if searching[-1]:
+        raise measure.MeasurementError("the search had not ended when the run stopped")
+    return code_at(data, vdd, len(data["time"]) - 1)
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
@@ -56,13 +66,7 @@ def main():
                                            body(vdd), control(), SAVED)
     time = data["time"]
 
-    # The search must have ended, and the code it keeps drives the bank after it
-    searching = data["v(searching_l)"] > vdd / 2
-    if not searching.any():
-        raise measure.MeasurementError("the search never started")
-    if searching[-1]:
-        raise measure.MeasurementError("the search had not ended when the run stopped")
-    found = code_at(data, vdd, len(time) - 1)
+    found = kept_code(data, vdd)
 
     # Ring frequency at vpre in the last window that counted the kept code
     opens = measure.crossings(time, data["v(window_l)"], vdd / 2)

@@ -52,15 +52,10 @@ def main():
     time = data["time"]
 
     # Search end and the code it keeps
-    searching = data["v(searching_l)"] > vdd / 2
-    if not searching.any():
-        raise measure.MeasurementError("the search never started")
-    if searching[-1]:
-        raise measure.MeasurementError("the search had not ended when the run stopped")
+    found = search.kept_code(data, vdd)
     search_end = measure.crossings(time, data["v(searching_l)"], vdd / 2, rising=False)[-1]
     if search_end > DATA_START:
         raise measure.MeasurementError(f"the search ended at {search_end * 1e6:.3f} us, after data started")
-    found = search.code_at(data, vdd, int(time.searchsorted(DATA_START)))
 
     # The pin is undefined until rst_n has acted, so edges before the first release are left out
     edges = time[:0]

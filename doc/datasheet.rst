@@ -429,34 +429,33 @@ schematic stage and block runs of the extracted ring, run E).
      - Loop and injection
    * - Carrier phase noise at 100 kHz (dBc/Hz)
      - -53.2
-     - -74.8
-     - -74.8
+     - -75.0
+     - -75.2
    * - Carrier phase noise at 1 MHz (dBc/Hz)
      - -82.2
-     - -82.5
-     - -82.5
+     - -82.6
+     - -82.8
    * - Carrier phase noise at 10 MHz (dBc/Hz)
      - -107.6
      - -107.6
      - -107.6
    * - rms jitter, 10 kHz to 10.17 MHz (ps)
      -
-     - 36.8
-     - 36.8
+     - 36.4
+     - 35.7
 
 The shared bias carries 95 % of the ring's frequency noise at 1 MHz, and
 the flicker noise of the PMOS replica diode in ring_bias (xrdiode, 0.34 by
 0.4 um), which sets every PMOS starving current, carries 65 % on its own.
 The ring's period jitter from the stages' white noise is 1.49 ps rms. In the
-model the pulse settles 1.10 ns ahead of p0's falling edge, where the
-measured slope of the phase response is -3.8e-4 with a standard error of
-1.4e-3, so the injection removes no measurable share of a phase error. The
-tt transmit run puts the locked pulse 0.46 ns after the edge, also where the
-response is flat. At the response's steepest slope one pulse would remove
-1.29 % of a phase error, which would give -75.1 dBc/Hz at 100 kHz and
-35.8 ps. The injection's benefit to the phase noise is therefore negligible
-at tt, and the loop (crossover 1.11 MHz, 54.5 degrees of phase margin) sets
-the close-in noise.
+model the pulse settles 0.19 ns ahead of p0's falling edge, on the falling
+flank of the phase response, and one pulse removes 0.89 % of a phase error
+(standard error 0.09 %). At the response's steepest slope it would remove
+1.29 %. The injection therefore lowers the phase noise by 0.2 dB at 100 kHz
+and 1 MHz, and the loop (crossover 1.12 MHz, 54 degrees of phase margin)
+sets the close-in noise. The tt transmit run puts the locked pulse 0.50 ns
+after the edge, where the response is flat, so on the transistors the
+injection's share at lock is smaller still.
 
 5 Special cases and limits of use
 =================================
@@ -465,10 +464,10 @@ the close-in noise.
 ----------------------------------
 
 From power-on with pd high, the 0.15 uA vpre divider brings vctrl within 1 %
-of its final level in 9.2, 13.6 and 5.6 us at tt, slow and fast (run F). The
+of its final level in 15.1, 21.7 and 9.1 us at tt, slow and fast (run F). The
 first release after power-on must therefore follow a search, whose stiff
 divider sets vpre within the search's settling cycles, or a power-down of at
-least 14 us.
+least 22 us.
 
 5.2 Search pulse
 ----------------

@@ -449,40 +449,47 @@ hundredth of a ring period of the settled pulse and fits the slope to every
 measured point within 123 ps of it. A share of either sign is used as long
 as the loop with it keeps a positive phase margin, and a pulse that settles
 where the measured points do not lie on both sides of it stops the bench.
-The pulse settles 1.10 ns ahead of p0's falling edge with a slope of -3.8e-4
-and a standard error of 1.4e-3, so the curve with injection lies within
-0.01 dB of the loop alone (same bench and date). With the model's ring runs
-at a 20 ps step (note 4.18) the pulse settled 0.19 ns ahead of the edge, on
-the falling flank, where one pulse removed 0.89 % of a phase error and the
-phase noise at 100 kHz and 1 MHz fell by 0.2 dB.
+With the model's ring decks at 100 ps the pulse settled 1.10 ns ahead of
+p0's falling edge with a slope of -3.8e-4 and a standard error of 1.4e-3.
+With the decks at 20 ps (notes 7.9 and 4.18) it settles 0.19 ns ahead of the
+edge, on the falling flank, where one pulse removes 0.89 % of a phase error
+and the phase noise at 100 kHz and 1 MHz falls by 0.2 dB (same bench and
+date). The whole-period sweep alone had given 1.3 % there, because its
+nearest points bracket the steepest part of the response.
 
-4.18 Model inputs and the wake-up row
--------------------------------------
+4.18 vpre step at release
+-------------------------
 
-With the band pick's ring decks at 20 ps (note 7.9) the model's ring runs
-were first moved to 20 ps as well. The transmit bench at tt then gave a
-modelled wake-up of 0.935 us against 0.681 us on the transistors, 37 %
-against the 20 % row, and 14.2 % at slow (transmit, signoff sim, extracted
-ring, 2026-12-22). The model's settled pulse sat 0.19 ns ahead of p0's
-falling edge, where the transistors put it 0.46 ns after it, and the
-transistors held vctrl 12 mV lower than the model.
+With the band pick's ring decks at 20 ps (note 7.9) the model's ring decks
+were moved to 20 ps as well. The transmit bench at tt then gave a modelled
+wake-up of 0.935 us against 0.681 us on the transistors, 37 % against the
+20 % row, and 14.2 % at slow (transmit, signoff sim, extracted ring,
+2026-12-22). Through the first ten reference cycles the transistors' ring
+ran about 0.5 % faster than the model's at the same vctrl, and it held vctrl
+12 mV lower at lock.
 
-Two causes were found. The ring runs at 100 ps run the ring about 0.7 %
-slow (note 7.9). The ring runs also load each phase with a replica of the
-combiner's buffer, while in the whole circuit the combiner with data low
-runs the ring 0.50 % faster (102.25 against 101.74 MHz at code 16, vctrl at
-half the supply, tt, ring and combiner deck against the reach deck, both at
-20 ps). With the model's frequencies raised by 0.5 % the settled pulse sits
-0.42 ns after the edge and vctrl at 0.584 V, against 0.46 ns and 0.585 V on
-the transistors, but the modelled wake-up stays at 0.935 us. The modelled
-period runs about one reference cycle behind the transistors' during
-pull-in, and its undershoot reaches 0.063 % against the transistors' 0.045 %,
-so it leaves the 0.05 % band five cycles later. The row was met with the
-100 ps inputs because their undershoot happened to stay inside the band.
+vpre fell from 0.600 to 0.585 V within 10 ns of each release and came back
+through the 2 x 4.4 Mohm divider over about 1.5 us (transmit, tt). The ring
+bias steers the fine current with vctrl against vpre, so the ring ran about
+0.5 % fast until vpre recovered, which the model, holding vpre at half the
+supply, did not see. The ring decks also load each phase with a replica of
+the combiner's buffer, and the combiner itself with data low runs the ring
+0.50 % faster (102.25 against 101.74 MHz at code 16, tt, both at 20 ps).
 
-The model's ring runs keep the 100 ps step with which the row was met, and
-the finding stands in the pending list (model_ring_inputs). The model's
-damping during pull-in must be corrected before its inputs are.
+vpre now carries 0.5 pF of MIM in the glue, which holds the step at release
+to 4.2, 3.2 and 6.0 mV at tt, slow and fast. The modelled wake-up is then
+0.935, 1.082 and 0.639 us against 0.868, 1.035 and 0.622 us on the
+transistors, errors of 7.7, 4.6 and 2.8 % (transmit, signoff sim, extracted
+ring, 2026-12-22, outside CI). The transistors' wake-up at tt grew from 0.681
+to 0.868 us, because the ring no longer starts fast. The locked pulse sits
+0.50 ns after p0's falling edge at tt, 0.99 ns after it at slow and 0.13 to
+0.18 ns ahead of it at fast. The loop's phase margin is 54.0, 49.7 and 59.6
+degrees, and the R1 decade fault gives 44.2, 44.2 and 43.6 degrees (loop,
+signoff sim, with and without the fault's patch, 2026-12-22). The capacitor
+lengthens the precharge from power-on to 15.1, 21.7 and 9.1 us at tt, slow
+and fast (scripts/plot_datasheet.py precharge, 2026-12-22), so the minimum
+power-down time after power-on is now 22 us. The combiner's load on the ring
+is not yet in the model's ring decks.
 
 5 Combiner and match
 ====================
@@ -989,7 +996,7 @@ leading ones gave -14.11 dBm with a carrier error of 44.9 ppm. The load
 carried no carrier during the search or the wake-up. The run used 3844 s of
 CPU time, because one ngspice transient takes one step limit, so the 20 ps of
 the transmit bench holds over the search as well (search_data, tt, extracted
-ring, 2026-12-22, outside CI).
+ring, 2026-12-22, outside CI, before the vpre capacitor of note 4.18).
 
 10.2 Search aborted by pd
 -------------------------
@@ -1002,4 +1009,5 @@ The reset code was the band pick, code 16. The bank returned from 24 to 16
 power-down and the wake-up. searching fell with the abort and stayed low,
 and ready stayed low because no search had completed. The ring locked
 0.803 us after release, and the divider made no divide error (search_abort,
-tt, extracted ring, 2026-12-22, outside CI, 1943 s).
+tt, extracted ring, 2026-12-22, outside CI, 1943 s, before the vpre
+capacitor of note 4.18).

@@ -324,6 +324,19 @@ def open_loop(loop, frequency):
     return detector * loop.filter.response(frequency) * 2 * np.pi * loop.kvco() / (RATIO * s) * zoh
 
 
+def worst_margin(frequency, gain):
+    """Smallest phase margin (deg) over the downward unity-gain crossings, and its crossing (Hz)."""
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    margins = []
+    for k in crossings:
+        share = np.log(magnitude[k]) / np.log(magnitude[k] / magnitude[k + 1])
+        at = frequency[k] * (frequency[k + 1] / frequency[k]) ** share
+        margins.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), at))
+    return min(margins)
+
+
 def phase_margin(loop, low=1e3, high=None, points=20000):
     """Worst phase margin (deg) over every unity-gain crossing, and that crossing (Hz)."""
     high = high or 4 * loop.ref_frequency
@@ -335,14 +348,7 @@ def phase_margin(loop, low=1e3, high=None, points=20000):
     if magnitude[-1] >= 1:
         raise ModelError(f"the loop gain is still above one at {high:g} Hz")
 
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    margins = []
-    for k in crossings:
-        share = np.log(magnitude[k]) / np.log(magnitude[k] / magnitude[k + 1])
-        at = frequency[k] * (frequency[k + 1] / frequency[k]) ** share
-        margins.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), at))
-    return min(margins)
+    return worst_margin(frequency, gain)
 
 
 # ============================================================================
@@ -579,14 +585,7 @@ def injected_margin(loop, correction, low=1e3, points=20000):
         raise ModelError(f"with a correction of {correction:.3g} per cycle the loop gain does not "
                          f"cross one between {low:g} Hz and half the reference")
 
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    margins = []
-    for k in crossings:
-        share = np.log(magnitude[k]) / np.log(magnitude[k] / magnitude[k + 1])
-        at = frequency[k] * (frequency[k + 1] / frequency[k]) ** share
-        margins.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), at))
-    return min(margins)
+    return worst_margin(frequency, gain)
 
 
 def injection_correction(loop, slope):
