@@ -169,30 +169,30 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
      - Run
    * - Wake-up, data low (us)
      - at most 3 (stretch 1.5)
-     - 0.681
-     - 1.261
-     - 0.680
+     - 0.868
+     - 1.035
+     - 0.622
      - extracted ring
      - A
    * - Wake-up, ring.toml row (us)
      - at most 3, tt
-     - 0.681
+     - 0.868
      -
      -
      - extracted ring
      - A
    * - Model against transistors on wake-up (%)
      - at most 20
-     - 8.4
-     - 10.3
-     - 6.0
+     - 7.7
+     - 4.6
+     - 2.8
      - model against extracted ring
      - A
    * - Carrier error, two leading ones (ppm)
      - at most 100
-     - 42.4
-     - 65.3
-     - 20.9
+     - 57.1
+     - 72.4
+     - 46.5
      - extracted ring
      - A
    * - Output power into 50 ohms (dBm)
@@ -206,7 +206,7 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
      - at most 540, tt
      - 484.8
      - 352.6
-     - 587.2
+     - 588.8
      - extracted ring
      - A
    * - OOK bit errors, 1 1 0 1 at 3 Mb/s
@@ -225,58 +225,58 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
      - A
    * - Reference spur, +-20.33 MHz, five seeds (dBc)
      - at least 35 (stretch 45)
-     - 47.1 to 79.9
-     - 56.3 to 71.6
-     - 56.6 to 72.9
+     - 48.2 to 71.0
+     - 43.2 to 71.0
+     - 51.8 to 69.1
      - model, extracted ring
      - A
    * - Reference sidebands, +-20.33 MHz, 667 ns window (dBc)
      - at least 35 (project row)
      - 65.5
-     - 72.4
-     - 78.0
+     - 69.2
+     - 54.1
      - extracted ring
      - A
    * - Sidebands at +-40.66 MHz, 667 ns window (dBc)
      - aim 45, reported
-     - 32.1
-     - 31.7
-     - 32.9
+     - 31.9
+     - 31.6
+     - 32.4
      - extracted ring
      - A
    * - Ring-rate spur, +-101.7 MHz, five seeds (dBc)
      - at least 30, not met at fast
-     - 30.3 to 36.2
+     - 30.3 to 36.3
      - 30.2 to 42.3
-     - 28.8 to 34.5
+     - 28.8 to 34.6
      - model, extracted ring
      - A
    * - Ring-rate sidebands, +-101.65 MHz, 667 ns window (dBc)
      - reported
-     - 66.8
+     - 66.5
      - 54.0
-     - 62.4
+     - 65.4
      - extracted ring
      - A
    * - Loop phase margin (deg)
      - at least 45
-     - 54.5
-     - 50.1
-     - 59.9
+     - 54.0
+     - 49.7
+     - 59.6
      - model, extracted ring
      - A
    * - Loop crossover (MHz)
      -
-     - 1.11
-     - 1.05
-     - 1.14
+     - 1.12
+     - 1.06
+     - 1.15
      - model, extracted ring
      - A
    * - Pad trough, carrier on (V)
      - at least 0.3
      - 0.528
      - 0.588
-     - 0.640
+     - 0.639
      - extracted ring
      - A
    * - Cascode drain-source peak (V)
@@ -294,64 +294,64 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
      - extracted ring
      - A
    * - Searched code, pre-run pick
-     - offset 0 or +-1 (project row), not met at fast
-     - 17, 16
+     - offset 0 or +-1 (project row)
+     - 16, 16
      - 2, 2
-     - 26, 24
+     - 25, 25
      - extracted ring
-     - B
+     - A
    * - Search residual (%)
      - within +-2.7
-     - -1.10
      - +0.33
-     - -0.72
+     - +0.32
+     - +0.21
      - extracted ring
-     - B
+     - A
    * - Fine reach down / up, vctrl 0.25 to 0.75 vdd (%)
      - -4 / +4 or wider
-     - -5.07 / +5.52
-     - -4.20 / +4.30
-     - -6.24 / +7.46
+     - -5.25 / +5.56
+     - -4.24 / +4.33
+     - -6.31 / +7.55
      - extracted ring
      - A
    * - Kvco (%/V)
      - within a factor of 1.5
-     - 34.7
-     - 33.3
-     - 38.1
+     - 35.0
+     - 33.6
+     - 38.6
      - extracted ring
      - A
    * - Rising against falling delay (%)
      - within +-10
-     - +4.6
-     - +8.1
-     - -4.6
+     - +4.3
+     - +7.6
+     - -4.7
      - extracted ring
      - A
    * - Ring current with its bias (uA)
      -
-     - 185
-     - 131
-     - 239
+     - 186
+     - 132
+     - 238
      - extracted ring
      - A
    * - Largest injection step, five seeds (ps)
      - at most 10
-     - 4.52 to 4.92
+     - 4.34 to 4.92
      -
      -
      - extracted ring
      - A
    * - Injection lock range, five seeds (ppm)
      - at least 40
-     - 93.6 to 99.5
+     - 87.9 to 99.5
      -
      -
      - extracted ring
      - A
    * - Branch-pulse spacing spread, five seeds (ps)
      - at most 3.3, not met
-     - 5.28 to 12.25
+     - 5.14 to 12.25
      -
      -
      - extracted ring
@@ -379,13 +379,10 @@ The runs are the following.
    * - Run
      - What was run
    * - A
-     - CI run of 2026-12-22 on a clean clone (bash .ci/run, 35 minutes on 8
-       cores). ring.toml ended SIGNOFF PASS. wadil.toml ended SIGNOFF FAIL,
-       only because the search run at fast failed on a time reversal in the
-       d_cosim shim under the KLU solver (design note 1.6).
-   * - B
-     - search bench under signoff sim after run A, with the sparse solver
-       that it now runs, one corner a run, 2026-12-22
+     - CI run of 2026-12-22 on a clean clone at commit f6e0d1e (bash
+       .ci/run, 46 minutes on 8 cores). ring.toml ended SIGNOFF PASS, and
+       wadil.toml ended SIGNOFF OPEN with the ring_spur and ring_spacing
+       rows open and every planted fault caught.
    * - E
      - ring_noise bench at tt, single run of 2026-12-22 outside CI, with
        the present extracted ring in the loop model (table below)

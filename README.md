@@ -31,48 +31,49 @@ loop and spur model, fed by block benches at the same corner and seed.
 
 | Figure | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Wake-up, data low (us) | at most 3 (stretch 1.5) | 0.681 | 1.261 | 0.680 | extracted ring | A |
-| Wake-up, ring.toml row (us) | at most 3, tt | 0.681 |  |  | extracted ring | A |
-| Model against transistors on wake-up (%) | at most 20 | 8.4 | 10.3 | 6.0 | model against extracted ring | A |
-| Carrier error, two leading ones (ppm) | at most 100 | 42.4 | 65.3 | 20.9 | extracted ring | A |
+| Wake-up, data low (us) | at most 3 (stretch 1.5) | 0.868 | 1.035 | 0.622 | extracted ring | A |
+| Wake-up, ring.toml row (us) | at most 3, tt | 0.868 |  |  | extracted ring | A |
+| Model against transistors on wake-up (%) | at most 20 | 7.7 | 4.6 | 2.8 | model against extracted ring | A |
+| Carrier error, two leading ones (ppm) | at most 100 | 57.1 | 72.4 | 46.5 | extracted ring | A |
 | Output power into 50 ohms (dBm) | at least -18 | -14.11 | -17.06 | -14.01 | extracted ring | A |
-| Active supply current, data high (uA) | at most 540, tt | 484.8 | 352.6 | 587.2 | extracted ring | A |
+| Active supply current, data high (uA) | at most 540, tt | 484.8 | 352.6 | 588.8 | extracted ring | A |
 | OOK bit errors, 1 1 0 1 at 3 Mb/s | 0, tt | 0 | 0 | 0 | extracted ring | A |
 | Power-down current, reference running (uA) | at most 2, fast |  |  | 1.693 | extracted ring | A |
-| Reference spur, +-20.33 MHz, five seeds (dBc) | at least 35 (stretch 45) | 47.1 to 79.9 | 56.3 to 71.6 | 56.6 to 72.9 | model, extracted ring | A |
-| Reference sidebands, +-20.33 MHz, 667 ns window (dBc) | at least 35 (project row) | 65.5 | 72.4 | 78.0 | extracted ring | A |
-| Sidebands at +-40.66 MHz, 667 ns window (dBc) | aim 45, reported | 32.1 | 31.7 | 32.9 | extracted ring | A |
-| Ring-rate spur, +-101.7 MHz, five seeds (dBc) | at least 30, not met at fast | 30.3 to 36.2 | 30.2 to 42.3 | 28.8 to 34.5 | model, extracted ring | A |
-| Ring-rate sidebands, +-101.65 MHz, 667 ns window (dBc) | reported | 66.8 | 54.0 | 62.4 | extracted ring | A |
-| Loop phase margin (deg) | at least 45 | 54.5 | 50.1 | 59.9 | model, extracted ring | A |
-| Loop crossover (MHz) |  | 1.11 | 1.05 | 1.14 | model, extracted ring | A |
-| Pad trough, carrier on (V) | at least 0.3 | 0.528 | 0.588 | 0.640 | extracted ring | A |
+| Reference spur, +-20.33 MHz, five seeds (dBc) | at least 35 (stretch 45) | 48.2 to 71.0 | 43.2 to 71.0 | 51.8 to 69.1 | model, extracted ring | A |
+| Reference sidebands, +-20.33 MHz, 667 ns window (dBc) | at least 35 (project row) | 65.5 | 69.2 | 54.1 | extracted ring | A |
+| Sidebands at +-40.66 MHz, 667 ns window (dBc) | aim 45, reported | 31.9 | 31.6 | 32.4 | extracted ring | A |
+| Ring-rate spur, +-101.7 MHz, five seeds (dBc) | at least 30, not met at fast | 30.3 to 36.3 | 30.2 to 42.3 | 28.8 to 34.6 | model, extracted ring | A |
+| Ring-rate sidebands, +-101.65 MHz, 667 ns window (dBc) | reported | 66.5 | 54.0 | 65.4 | extracted ring | A |
+| Loop phase margin (deg) | at least 45 | 54.0 | 49.7 | 59.6 | model, extracted ring | A |
+| Loop crossover (MHz) |  | 1.12 | 1.06 | 1.15 | model, extracted ring | A |
+| Pad trough, carrier on (V) | at least 0.3 | 0.528 | 0.588 | 0.639 | extracted ring | A |
 | Cascode drain-source peak (V) | at most 1.5 | 1.129 | 1.004 | 1.068 | extracted ring | A |
 | Divider count errors | 0 | 0 | 0 | 0 | extracted ring | A |
-| Searched code, pre-run pick | offset 0 or +-1 (project row), not met at fast | 17, 16 | 2, 2 | 26, 24 | extracted ring | B |
-| Search residual (%) | within +-2.7 | -1.10 | +0.33 | -0.72 | extracted ring | B |
-| Fine reach down / up, vctrl 0.25 to 0.75 vdd (%) | -4 / +4 or wider | -5.07 / +5.52 | -4.20 / +4.30 | -6.24 / +7.46 | extracted ring | A |
-| Kvco (%/V) | within a factor of 1.5 | 34.7 | 33.3 | 38.1 | extracted ring | A |
-| Rising against falling delay (%) | within +-10 | +4.6 | +8.1 | -4.6 | extracted ring | A |
-| Ring current with its bias (uA) |  | 185 | 131 | 239 | extracted ring | A |
-| Largest injection step, five seeds (ps) | at most 10 | 4.52 to 4.92 |  |  | extracted ring | A |
-| Injection lock range, five seeds (ppm) | at least 40 | 93.6 to 99.5 |  |  | extracted ring | A |
-| Branch-pulse spacing spread, five seeds (ps) | at most 3.3, not met | 5.28 to 12.25 |  |  | extracted ring | A |
+| Searched code, pre-run pick | offset 0 or +-1 (project row) | 16, 16 | 2, 2 | 25, 25 | extracted ring | A |
+| Search residual (%) | within +-2.7 | +0.33 | +0.32 | +0.21 | extracted ring | A |
+| Fine reach down / up, vctrl 0.25 to 0.75 vdd (%) | -4 / +4 or wider | -5.25 / +5.56 | -4.24 / +4.33 | -6.31 / +7.55 | extracted ring | A |
+| Kvco (%/V) | within a factor of 1.5 | 35.0 | 33.6 | 38.6 | extracted ring | A |
+| Rising against falling delay (%) | within +-10 | +4.3 | +7.6 | -4.7 | extracted ring | A |
+| Ring current with its bias (uA) |  | 186 | 132 | 238 | extracted ring | A |
+| Largest injection step, five seeds (ps) | at most 10 | 4.34 to 4.92 |  |  | extracted ring | A |
+| Injection lock range, five seeds (ppm) | at least 40 | 87.9 to 99.5 |  |  | extracted ring | A |
+| Branch-pulse spacing spread, five seeds (ps) | at most 3.3, not met | 5.14 to 12.25 |  |  | extracted ring | A |
 | Band search bench failures, unknown outputs | 0, 0 | 0, 0 |  |  | RTL | A |
 | Routed search core: violations, slack slow, slack fast (ns) | 0, >= 0, >= 0 | 0, 0.397, 0.138 |  |  | stock flow | A |
 
-Run A is the CI run of 2026-12-22 on a clean clone (`bash .ci/run`, 35
-minutes on 8 cores). In it ring.toml ended SIGNOFF PASS, and wadil.toml ended
-SIGNOFF FAIL only because the search run at fast failed on a time reversal in
-the d_cosim shim (design note 1.6). The RTL's time precision was changed
-after that run, and run B is the search bench under `signoff sim` after the
-change, one corner a run. No whole CI run was made after it. Every unmet or
-unbuilt row stands in `signoff/pending`, which CI prints.
+Run A is the CI run of 2026-12-22 on a clean clone at commit f6e0d1e (`bash
+.ci/run`, 46 minutes on 8 cores). In it ring.toml ended SIGNOFF PASS, and
+wadil.toml ended SIGNOFF OPEN with the ring_spur and ring_spacing rows open
+and every planted fault caught. Every unmet or unbuilt row stands in
+`signoff/pending`, which CI prints. The commits after f6e0d1e changed only
+documents and two measurement refactors that print the same figures.
 
-In run A each whole-circuit transmit run took 1588 to 1648 CPU seconds and
-each search run 959 to 1013, inside the 30 minutes asked of them. The
-transmit bench runs gear at reltol 1e-3 with a 20 ps step limit and the KLU
-solver, the search bench the same with a 60 ps limit.
+In run A each whole-circuit transmit run took 1911 to 1979 CPU seconds and
+each search run 1038 to 1199, with eight runs sharing the eight cores. Run
+alone under `signoff sim`, a transmit run took 1475 CPU seconds at tt and
+slow, inside the 30 minutes asked of it. The transmit bench runs gear at
+reltol 1e-3 with a 20 ps step limit and the KLU solver, the search bench the
+same with a 60 ps limit.
 
 ## 2 Set up and run
 
