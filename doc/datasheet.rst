@@ -93,7 +93,7 @@ The macro has one supply and the pins in the table below.
 rst_n is held low while the supply comes up, which sets the code to 16 and
 holds the search core in reset, and pd is held high. The loop-filter
 capacitors then charge to vpre (vdd/2) through the power-down divider, which
-takes up to 13.6 us (section 5.1), so the first release after power-on must
+takes up to 21.7 us (section 5.1), so the first release after power-on must
 follow a search or that minimum power-down time.
 
 3.2 Band search
@@ -388,8 +388,9 @@ The runs are the following.
        the present extracted ring in the loop model (table below)
    * - F
      - scripts/plot_datasheet.py (tuning and drift on the reach bench's
-       decks, present extracted ring, tt; precharge on the glue, loop_filter
-       and ring_bias schematics, all three corners), 2026-12-22 outside CI
+       decks at their earlier 100 ps step, present extracted ring, tt;
+       precharge on the glue with its vpre capacitor, loop_filter and
+       ring_bias schematics, all three corners), 2026-12-22 outside CI
 
 Every row that is not met or not built stands in signoff/pending, which CI
 prints.

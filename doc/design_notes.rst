@@ -54,9 +54,9 @@ search runs 1013 and 959 s at tt and slow, inside the 30 minutes. In the
 CI run at f6e0d1e, after the band pick and the model's ring decks moved to
 20 ps (notes 7.9 and 4.18), the transmit runs took 1911, 1939 and 1979 s
 and the extracted-ring transmit 1914 s, and the search runs 1111, 1038 and
-1199 s, with the whole CI at 46 minutes. The same transmit deck took 1475 s
-at tt and at slow when it ran under signoff sim beside at most seven other
-ngspice runs, so eight runs on eight cores stretch each one's CPU time by
+1199 s, with the whole CI at 46 minutes. The transmit deck without the vpre
+capacitor took 1475 s at tt and at slow when it ran under signoff sim beside
+at most seven other ngspice runs, so eight runs on eight cores stretch each one's CPU time by
 about 30 %. Both benches keep a 50 minute limit.
 
 1.4 reltol of the power-up run
