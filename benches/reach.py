@@ -27,6 +27,13 @@ BIAS_BAND = 0.01
 MAX_STEP_PS  = 20
 SPAN_STEP_PS = 100
 
+# Supply and temperature ends of the band: supply (V), temperature (C), code
+# and vctrl as a fraction of the supply
+BAND_ENDS = {
+    "cold_high": (1.32, -20, 31, 0.25),
+    "hot_low":   (1.08,  85,  0, 0.75),
+}
+
 # ----------------------------------------------------------------------------
 # Bench body
 # ----------------------------------------------------------------------------
@@ -53,8 +60,9 @@ def pwl(levels, vdd, segment_ns):
     return "pwl(" + " ".join(points) + ")"
 
 
-def body(codes, vctrl_fractions, vdd, segment_ns):
-    lines = ["vring  vring 0 {}".format(vdd), "vload  vload 0 {}".format(vdd)]
+def body(codes, vctrl_fractions, vdd, segment_ns, temp=None):
+    lines = [] if temp is None else [f".temp {temp}"]
+    lines += ["vring  vring 0 {}".format(vdd), "vload  vload 0 {}".format(vdd)]
     lines.append(f"vctl   vctl_src 0 {pwl(vctrl_fractions, vdd, segment_ns)}")
     lines.append("rctl   vctl_src vctrl 10k")
     lines.append(f"vrun   run_src 0 pwl(0 0 {RELEASE_NS}n 0 {RELEASE_NS + 0.1}n {vdd})")
@@ -82,7 +90,7 @@ def body(codes, vctrl_fractions, vdd, segment_ns):
 # ----------------------------------------------------------------------------
 # Simulation and measurement
 # ----------------------------------------------------------------------------
-def simulate(name, codes, vctrl_fractions, vdd, folder, segment_ns=SEGMENT_NS, step_ps=MAX_STEP_PS):
+def simulate(name, codes, vctrl_fractions, vdd, folder, segment_ns=SEGMENT_NS, step_ps=MAX_STEP_PS, temp=None):
     segments = max(len(codes), len(vctrl_fractions))
     codes = list(codes) + [codes[-1]] * (segments - len(codes))
     vctrl_fractions = list(vctrl_fractions) + [vctrl_fractions[-1]] * (segments - len(vctrl_fractions))
@@ -92,7 +100,7 @@ def simulate(name, codes, vctrl_fractions, vdd, folder, segment_ns=SEGMENT_NS, s
         f"tran 1n {stop}n 0 {step_ps}p\n"
         f"wrdata {name}.txt v(p0) i(vring) v(nbias) v(fine) v(p1)\n"
     )
-    text = spice.deck(f"Ring reach, {name}", body(codes, vctrl_fractions, vdd, segment_ns), control,
+    text = spice.deck(f"Ring reach, {name}", body(codes, vctrl_fractions, vdd, segment_ns, temp), control,
                       blocks=["ring_cell", "ring_bias"], includes=["spice/ring.sp"])
     spice.run(text, folder, name)
     data_path = folder / f"{name}.txt"
@@ -224,6 +232,25 @@ def pick_code(vdd, folder):
     raise spice.SimulationError("band pick: no code with both neighbours measured after four runs")
 
 
+def band_ends(folder):
+    """Ring at the supply and temperature ends that move it furthest, at the
+    corner's process: the slowest code with the fine reach down, and the
+    fastest code with the fine reach up.
+
+    The margins say how far 101.65 MHz lies inside the band with the fine
+    reach, positive when it lies inside.
+    """
+    figures = []
+    for name, (vdd, temp, code, fraction) in BAND_ENDS.items():
+        time, p0, supply, _, _, segments, _ = simulate(f"band_{name}", [code], [0.5, fraction], vdd, folder,
+                                                       temp=temp)
+        (f_vpre, _), (f_reach, _) = segment_figures(time, p0, supply, segments, vdd, f"band_{name}")
+        margin = (1 - f_reach / TARGET_MHZ) if code == 31 else (f_reach / TARGET_MHZ - 1)
+        figures += [(f"band_{name}_vpre_mhz", f_vpre), (f"band_{name}_reach_mhz", f_reach),
+                    (f"band_margin_{name}_pct", margin * 100)]
+    return figures
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
@@ -262,7 +289,7 @@ def main():
         ("bias_settle_ns", bias_settle_ns),
         ("ring_start_ns", start_ns),
         ("ring_start_period_error_pct", start_error_pct),
-    ]
+    ] + band_ends(folder)
     for name, value in figures:
         print(f"{name} = {value:.6g}")
 
