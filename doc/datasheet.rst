@@ -63,7 +63,7 @@ The macro has one supply and the pins in the table below.
      - 1.08 to 1.32 V
    * - ref
      - input
-     - 20.33 MHz reference from a 50 ohm source
+     - 20.33 MHz reference, 0 to vdd with 100 ps edges, from a 50 ohm source
    * - data
      - input
      - OOK data at 3 Mb/s, high turns the carrier on
@@ -123,7 +123,9 @@ pulls its output high, so the nine ring nodes rest at alternating levels with
 no driver fighting a hold. The loop is open, every loop-filter capacitor sits
 at vpre from a 0.15 uA divider, the divider is in reset and the data path is
 gated off. The reference reaches only the release flip-flop and the logic
-clock gate. The search core's supply is switched off, and the band register
+clock gate. The reference's input inverter conducts through each edge, so
+slower reference edges raise the power-down current above the figure of
+section 4. The search core's supply is switched off, and the band register
 keeps the code on vdd.
 
 3.4 Wake-up
@@ -142,9 +144,10 @@ cycles after pd falls, and ready rises 58.5 to 60 reference cycles (2.88 to
 --------
 
 data gates the combiner's nine NAND2 gates, so the carrier is on while data
-is high. Data must be held low until the wake-up time has passed. The bench
-sends 1 1 0 1 at 3 Mb/s and reads each bit from the middle half of its time
-in the 50 ohm load envelope.
+is high. Data must be held low until ready rises. At the wake-up time the
+carrier is only within the wake-up band of 0.05 %. The bench sends 1 1 0 1 at
+3 Mb/s and reads each bit from the middle half of its time in the 50 ohm load
+envelope.
 
 4 Results
 =========
@@ -188,7 +191,7 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
      - 2.8
      - model against extracted ring
      - A
-   * - Carrier error, two leading ones (ppm)
+   * - Carrier error, two leading ones, data rising 3 us after release (ppm)
      - at most 100
      - 57.1
      - 72.4
@@ -216,7 +219,7 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
      - 0
      - extracted ring
      - A
-   * - Power-down current, reference running (uA)
+   * - Power-down current, reference running with 100 ps edges (uA)
      - at most 2, fast
      -
      -

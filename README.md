@@ -34,11 +34,11 @@ loop and spur model, fed by block benches at the same corner and seed.
 | Wake-up, data low (us) | at most 3 (stretch 1.5) | 0.868 | 1.035 | 0.622 | extracted ring | A |
 | Wake-up, ring.toml row (us) | at most 3, tt | 0.868 |  |  | extracted ring | A |
 | Model against transistors on wake-up (%) | at most 20 | 7.7 | 4.6 | 2.8 | model against extracted ring | A |
-| Carrier error, two leading ones (ppm) | at most 100 | 57.1 | 72.4 | 46.5 | extracted ring | A |
+| Carrier error, two leading ones, data rising 3 us after release (ppm) | at most 100 | 57.1 | 72.4 | 46.5 | extracted ring | A |
 | Output power into 50 ohms (dBm) | at least -18 | -14.11 | -17.06 | -14.01 | extracted ring | A |
 | Active supply current, data high (uA) | at most 540, tt | 484.8 | 352.6 | 588.8 | extracted ring | A |
 | OOK bit errors, 1 1 0 1 at 3 Mb/s | 0, tt | 0 | 0 | 0 | extracted ring | A |
-| Power-down current, reference running (uA) | at most 2, fast |  |  | 1.693 | extracted ring | A |
+| Power-down current, reference running with 100 ps edges (uA) | at most 2, fast |  |  | 1.693 | extracted ring | A |
 | Reference spur, +-20.33 MHz, five seeds (dBc) | at least 35 (stretch 45) | 48.2 to 71.0 | 43.2 to 71.0 | 51.8 to 69.1 | model, extracted ring | A |
 | Reference sidebands, +-20.33 MHz, 667 ns window (dBc) | at least 35 (project row) | 65.5 | 69.2 | 54.1 | extracted ring | A |
 | Sidebands at +-40.66 MHz, 667 ns window (dBc) | aim 45, reported | 31.9 | 31.6 | 32.4 | extracted ring | A |
