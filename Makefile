@@ -43,7 +43,12 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 
-layout: build/gds/ring.gds
+layout: build/gds/ring.gds build/lvs/ring.sp
+
+# The ring's schematics carry estimated wire loads for simulation; LVS takes
+# them without, since the extraction replaces them
+build/lvs/ring.sp: spice/ring.sp spice/ring_cell.sp scripts/lvs_netlist.py
+	$(PYTHON) scripts/lvs_netlist.py build/lvs spice/ring.sp spice/ring_cell.sp
 
 build/gds/ring.gds: layout/ring.tcl spice/ring.sp spice/ring_cell.sp
 	mkdir -p build/gds
@@ -63,13 +68,27 @@ signoff: all
 # ============================================================================
 # These run outside CI, at tt unless SIGNOFF_CORNER is set. At tt with the
 # extracted ring search_data took about 64 CPU minutes and search_abort 34.
-.PHONY: search_data search_abort
+.PHONY: search_data search_abort transmit_crossings
 
 search_data:
 	$(PYTHON) benches/search_data.py
 
 search_abort:
 	$(PYTHON) benches/search_abort.py
+
+# The transmit bench on the extracted ring at the two crossings that move the
+# ring furthest, in parallel, each in its own folder
+TRANSMIT_CROSSINGS := ff_cold_high ss_hot_low
+
+transmit_crossings: all
+	signoff extract signoff/ring.toml ring
+	mkdir -p build/runs
+	status=0; for c in $(TRANSMIT_CROSSINGS); do \
+	    SIGNOFF_CORNER=$$c SIGNOFF_NETLIST=build/extracted/ring.spice SIGNOFF_DIR=build/runs/transmit_$$c \
+	        $(PYTHON) benches/transmit.py > build/runs/transmit_$$c.log 2>&1 & pids="$$pids $$!"; done; \
+	for p in $$pids; do wait $$p || status=1; done; \
+	for c in $(TRANSMIT_CROSSINGS); do echo "== transmit at $$c"; cat build/runs/transmit_$$c.log; done; \
+	exit $$status
 
 clean:
 	rm -rf build

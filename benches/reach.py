@@ -16,6 +16,10 @@ RELEASE_NS = 30.0
 SEGMENT_NS = 60.0
 SPAN_SEGMENT_NS = 90.0
 SETTLE_NS = 20.0
+
+# The first segment runs this much longer, because the referenced bias takes
+# about 25 ns from release to settle, and pbias longer at the fast corner
+BIAS_LEAD_NS = 40.0
 POWERDOWN_NS = (15.0, 29.0)
 BIAS_FINAL_NS = 50.0
 BIAS_BAND = 0.01
@@ -54,7 +58,7 @@ def pwl(levels, vdd, segment_ns):
     """Piecewise-linear source that steps through levels once per segment."""
     points = []
     for i, level in enumerate(levels):
-        start = RELEASE_NS + i * segment_ns
+        start = RELEASE_NS + BIAS_LEAD_NS + i * segment_ns
         points.append(f"{0 if i == 0 else start:.3f}n {level * vdd:.4f}")
         points.append(f"{start + segment_ns - 0.2:.3f}n {level * vdd:.4f}")
     return "pwl(" + " ".join(points) + ")"
@@ -94,7 +98,7 @@ def simulate(name, codes, vctrl_fractions, vdd, folder, segment_ns=SEGMENT_NS, s
     segments = max(len(codes), len(vctrl_fractions))
     codes = list(codes) + [codes[-1]] * (segments - len(codes))
     vctrl_fractions = list(vctrl_fractions) + [vctrl_fractions[-1]] * (segments - len(vctrl_fractions))
-    stop = RELEASE_NS + segments * segment_ns
+    stop = RELEASE_NS + BIAS_LEAD_NS + segments * segment_ns
     control = (
         "save v(p0) i(vring) v(nbias) v(fine) v(p1)\n"
         f"tran 1n {stop}n 0 {step_ps}p\n"
@@ -124,8 +128,8 @@ def segment_figures(time, p0, supply, segments, vdd, name, segment_ns=SEGMENT_NS
     edges = rising_edges(time, p0, vdd / 2)
     figures = []
     for i in range(segments):
-        start = (RELEASE_NS + i * segment_ns + SETTLE_NS) * 1e-9
-        stop = (RELEASE_NS + (i + 1) * segment_ns - 0.5) * 1e-9
+        start = (RELEASE_NS + BIAS_LEAD_NS + i * segment_ns + SETTLE_NS) * 1e-9
+        stop = (RELEASE_NS + BIAS_LEAD_NS + (i + 1) * segment_ns - 0.5) * 1e-9
         inside = edges[(edges >= start) & (edges <= stop)]
         if len(inside) < 3:
             raise spice.SimulationError(f"{name}: segment {i} has {len(inside)} ring edges, no frequency")
@@ -149,11 +153,12 @@ def powerdown_current(time, supply):
 def settle_time(time, wave, segment_ns, name):
     """Time (ns) from release until wave stays within BIAS_BAND of its final mean."""
     release = RELEASE_NS * 1e-9
-    final_window = (time >= release + BIAS_FINAL_NS * 1e-9) & (time <= release + (segment_ns - 0.5) * 1e-9)
+    end = release + (BIAS_LEAD_NS + segment_ns - 0.5) * 1e-9
+    final_window = (time >= release + BIAS_FINAL_NS * 1e-9) & (time <= end)
     if np.count_nonzero(final_window) < 10:
         raise spice.SimulationError(f"settle: {name} has no final window")
     final = np.mean(wave[final_window])
-    after = (time >= release) & (time <= release + (segment_ns - 0.5) * 1e-9)
+    after = (time >= release) & (time <= end)
     outside = np.abs(wave[after] - final) > BIAS_BAND * abs(final)
     if not np.any(outside):
         return 0.0
@@ -164,8 +169,8 @@ def settle_time(time, wave, segment_ns, name):
 
 def edge_delays(time, p0, p1, vdd, segment):
     """Cell 1's falling and rising delays (ps) at mid-supply, over one segment."""
-    start = (RELEASE_NS + segment * SEGMENT_NS + SETTLE_NS) * 1e-9
-    stop = (RELEASE_NS + (segment + 1) * SEGMENT_NS - 0.5) * 1e-9
+    start = (RELEASE_NS + BIAS_LEAD_NS + segment * SEGMENT_NS + SETTLE_NS) * 1e-9
+    stop = (RELEASE_NS + BIAS_LEAD_NS + (segment + 1) * SEGMENT_NS - 0.5) * 1e-9
     falls, rises = [], []
     for edge in rising_edges(time, p0, vdd / 2):
         if start <= edge <= stop:
@@ -181,17 +186,21 @@ def edge_delays(time, p0, p1, vdd, segment):
 
 
 def start_check(time, p0, vdd, settled_mhz):
-    """Time from release to the first edge, and the worst early period error."""
+    """Time from release to the first edge, and the worst early period error.
+
+    The first period spans the bias start-up, with nbias falling from the
+    supply, so the mode is judged on the median of the first three periods:
+    a harmonic mode moves every one of them.
+    """
     edges = rising_edges(time, p0, vdd / 2)
     edges = edges[edges > RELEASE_NS * 1e-9]
     if len(edges) < 4:
         raise spice.SimulationError("start: the ring did not start after release")
     period = 1e-6 / settled_mhz
     early = np.diff(edges[:4])
-    error = np.max(np.abs(early / period - 1))
-    if error > 0.2:
+    if abs(np.median(early) / period - 1) > 0.2:
         raise spice.SimulationError(f"start: early periods {early * 1e9} ns are not the fundamental")
-    return (edges[0] - RELEASE_NS * 1e-9) * 1e9, error * 100
+    return (edges[0] - RELEASE_NS * 1e-9) * 1e9, np.max(np.abs(early / period - 1)) * 100
 
 
 # ----------------------------------------------------------------------------
@@ -202,7 +211,7 @@ def search_count(frequency_mhz):
     return int(round(TARGET_COUNT * frequency_mhz / TARGET_MHZ))
 
 
-def pick_code(vdd, folder):
+def pick_code(vdd, folder, temp=None):
     """The code that the band search keeps, from ring runs at vctrl = vpre.
 
     The span run gives a first guess, and the codes around it are run until
@@ -210,18 +219,19 @@ def pick_code(vdd, folder):
     rule: the count nearest 80, and at a tie the lower (faster) code.
     """
     time, p0, supply, bias, fine, segments, _ = simulate("span", [0, 31], [0.5], vdd, folder, SPAN_SEGMENT_NS,
-                                                         SPAN_STEP_PS)
+                                                         SPAN_STEP_PS, temp)
     (f_code0, _), (f_code31, _) = segment_figures(time, p0, supply, segments, vdd, "span", SPAN_SEGMENT_NS)
     span = dict(time=time, p0=p0, supply=supply, bias=bias, fine=fine, f_code0=f_code0, f_code31=f_code31)
 
     # Delay is close to linear in code, so the period is too
     slope = (1 / f_code31 - 1 / f_code0) / 31
-    guess = int(round((1 / TARGET_MHZ - 1 / f_code0) / slope))
+    # Beyond the band the search ends on the end code, and so does the pick
+    guess = min(max(int(round((1 / TARGET_MHZ - 1 / f_code0) / slope)), 0), 31)
     measured = {}
     for _ in range(4):
         codes = [c for c in (guess - 1, guess, guess + 1) if 0 <= c <= 31 and c not in measured]
         if codes:
-            time, p0, supply, _, _, segments, _ = simulate(f"pick{guess}", codes, [0.5], vdd, folder)
+            time, p0, supply, _, _, segments, _ = simulate(f"pick{guess}", codes, [0.5], vdd, folder, temp=temp)
             for code, (frequency, _) in zip(codes, segment_figures(time, p0, supply, segments, vdd, "pick")):
                 measured[code] = frequency
         best = measure.nearest_count_code({code: search_count(f) for code, f in measured.items()},
@@ -243,8 +253,9 @@ def band_ends(folder):
     figures = []
     for name, (vdd, temp, code, fraction) in BAND_ENDS.items():
         time, p0, supply, _, _, segments, _ = simulate(f"band_{name}", [code], [0.5, fraction], vdd, folder,
-                                                       temp=temp)
-        (f_vpre, _), (f_reach, _) = segment_figures(time, p0, supply, segments, vdd, f"band_{name}")
+                                                       SPAN_SEGMENT_NS, temp=temp)
+        (f_vpre, _), (f_reach, _) = segment_figures(time, p0, supply, segments, vdd, f"band_{name}",
+                                                    SPAN_SEGMENT_NS)
         margin = (1 - f_reach / TARGET_MHZ) if code == 31 else (f_reach / TARGET_MHZ - 1)
         figures += [(f"band_{name}_vpre_mhz", f_vpre), (f"band_{name}_reach_mhz", f_reach),
                     (f"band_margin_{name}_pct", margin * 100)]

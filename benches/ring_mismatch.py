@@ -13,7 +13,7 @@ from wadil import bench, measure, rawfile, spice  # noqa: E402
 
 STAGES     = 9
 RELEASE    = 5e-9
-SETTLE     = 40e-9
+SETTLE     = 70e-9
 CYCLES     = 6
 MAX_STEP   = 20e-12
 STOP       = SETTLE + (CYCLES + 0.5) / (reach.TARGET_MHZ * 1e6)
@@ -27,14 +27,16 @@ GATES = [f"v(xdut.g{k})" for k in range(STAGES)]
 # ============================================================================
 # Bench body
 # ============================================================================
-def ring_and_combiner(vdd, code, den_source):
-    """Ring, its bias and the combiner into the board, vctrl held at vdd/2."""
-    lines = [
+def ring_and_combiner(vdd, code, den_source, temp=None, vctrl_fraction=0.5):
+    """Ring, its bias and the combiner into the board, vctrl held at a
+    fraction of vdd (half unless given)."""
+    lines = [] if temp is None else [f".temp {temp}"]
+    lines += [
         f"vring  vring    0 {vdd}",
         f"vsup   vsup     0 {vdd}",
         f"vcoil  vcoil    0 {vdd}",
         f"vload  vload    0 {vdd}",
-        f"vctl   vctl_src 0 {0.5 * vdd:.4f}",
+        f"vctl   vctl_src 0 {vctrl_fraction * vdd:.4f}",
         "rctl   vctl_src vctrl 10k",
         f"vpre   vpre_src 0 {0.5 * vdd:.4f}",
         "rpre   vpre_src vpre 100k",

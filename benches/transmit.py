@@ -188,6 +188,20 @@ def start_lag(time, div, vdd, release, settled_lag):
 # ============================================================================
 # Measurement
 # ============================================================================
+def wakeup_only(vdd, folder, code):
+    """Release with data low to the end of the wake-up window, and no model."""
+    log, data = whole_circuit_run(folder, "transmit", "Wadil wake-up bench", body(vdd, data=False),
+                                  control(stop=DATA_START), SAVED, [f"-Pband_search.RESET_CODE={code}"])
+    time = data["time"]
+    release = measure.crossings(time, data["v(pd)"], vdd / 2, rising=False)[0]
+    wakeup = measure.wakeup_time(time, data["v(xtop.p0)"], release, REF_PERIOD)
+    divide_errors = measure.divide_errors(time, data["v(xtop.tap2)"], data["v(xtop.div)"],
+                                          release + REF_PERIOD, DATA_START)
+    for name, value in [("band_code", code), ("wakeup_us", wakeup * 1e6), ("divide_errors", divide_errors)]:
+        print(f"{name} = {value:.6g}")
+    print_analysis_time(log)
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
@@ -195,6 +209,9 @@ def main():
 
     # Band code by the search's rule from a ring pre-run, set as the register's reset code
     code, measured, _ = reach.pick_code(vdd, folder)
+    if "--wakeup" in sys.argv[1:]:
+        wakeup_only(vdd, folder, code)
+        return
 
     # The model's block runs go alongside the whole-circuit run, one ngspice each
     (folder / "model").mkdir(exist_ok=True)

@@ -7,6 +7,11 @@ xp      y       a       vdd     vdd  sg13_lv_pmos w=0.6u  l=0.13u as=0.174p  ad=
 xn      y       a       vss     vss  sg13_lv_nmos w=0.3u  l=0.13u as=0.087p  ad=0.087p  ps=1.18u pd=1.18u
 .ends pulse_generator_inv
 
+.subckt pulse_generator_delay a y vdd vss
+xp      y       a       vdd     vdd  sg13_lv_pmos w=1.2u  l=0.13u as=0.348p  ad=0.348p  ps=2.98u pd=2.98u
+xn      y       a       vss     vss  sg13_lv_nmos w=0.6u  l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u
+.ends pulse_generator_delay
+
 * ============================================================================
 * Pulse generator
 * ============================================================================
@@ -24,10 +29,12 @@ xedge   ref_b   edge    vdd vss pulse_generator_inv
 * ----------------------------------------------------------------------------
 * Pulse former
 * ----------------------------------------------------------------------------
-* three minimum inverters set the width, about 110 ps at typical
-xdl1    edge    dl1     vdd vss pulse_generator_inv
-xdl2    dl1     dl2     vdd vss pulse_generator_inv
-xdl3    dl2     late_b  vdd vss pulse_generator_inv
+* Three inverters at twice the minimum set the width, about 105 ps at typical
+* and 175 ps at slow. The starved ring takes a larger step from a given pulse
+* at slow, so the width is kept short there.
+xdl1    edge    dl1     vdd vss pulse_generator_delay
+xdl2    dl1     dl2     vdd vss pulse_generator_delay
+xdl3    dl2     late_b  vdd vss pulse_generator_delay
 
 * nand3 of edge, late_b and en, NMOS stack of three at 0.9u
 xnd_pa  pulse_b edge    vdd     vdd  sg13_lv_pmos w=0.6u  l=0.13u as=0.174p  ad=0.174p  ps=1.78u pd=1.78u

@@ -24,6 +24,8 @@ CROSSINGS = {
     "ff_hot_low":   dict(process="ff", vdd=1.08, temp=85,  res="bcs", cap="bcs", hbt="bcs"),
     "ff_wcs":       dict(process="ff", vdd=1.32, temp=85,  res="wcs", cap="wcs", hbt="wcs"),
     "ss_bcs":       dict(process="ss", vdd=1.08, temp=-20, res="bcs", cap="bcs", hbt="bcs"),
+    "ff_cold_high": dict(process="ff", vdd=1.32, temp=-20, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_hot_low":   dict(process="ss", vdd=1.08, temp=85,  res="wcs", cap="wcs", hbt="wcs"),
 }
 
 LEAF_BLOCKS = ["ring_cell", "ring_bias", "pulse_generator", "divider", "loop_filter", "combiner", "glue"]
@@ -93,6 +95,16 @@ def netlist_text(blocks=LEAF_BLOCKS):
     defined = defined_subcircuits(given)
     missing = [b for b in blocks if b.lower() not in defined]
     return "\n".join([given] + [(ROOT / "spice" / f"{b}.sp").read_text() for b in missing])
+
+
+def device_sizes(block):
+    """Width and length (um) of each single-finger MOS in a block's schematic."""
+    sizes = {}
+    for line in (ROOT / "spice" / f"{block}.sp").read_text().splitlines():
+        fields = dict(token.split("=", 1) for token in line.split() if "=" in token)
+        if line.lower().startswith("x") and "w" in fields and "l" in fields:
+            sizes[line.split()[0]] = (float(fields["w"].rstrip("u")), float(fields["l"].rstrip("u")))
+    return sizes
 
 
 def osdi_lines():

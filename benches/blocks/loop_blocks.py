@@ -17,8 +17,8 @@ REF_FREQUENCY  = RING_FREQUENCY / 5
 RING_PERIOD    = 1 / RING_FREQUENCY
 REF_PERIOD     = 1 / REF_FREQUENCY
 
-# Gates that ring_bias drives in each of the nine cells, width and length (um)
-CELL_GATES     = {"nbias": ("n", 1.45, 0.5), "fine": ("n", 0.9, 0.5), "pbias": ("p", 5.2, 0.4)}
+# Gates that ring_bias drives in each of the nine cells, by the cell's device
+CELL_GATES     = {"nbias": ("n", "xfixed"), "fine": ("n", "xfine"), "pbias": ("p", "xstarve")}
 CELL_COUNT     = 9
 BIAS_WIRE      = "10f"
 VCTRL_WIRE     = "8f"
@@ -74,7 +74,9 @@ def vctrl_load(node="vctrl", vpre="vpre", supply="vdrv"):
     ]
     # One device of the nine cells' total width for each net, the same gate
     # area at a ninth of the cost.
-    for net, (kind, w, l) in CELL_GATES.items():
+    sizes = spice.device_sizes("ring_cell")
+    for net, (kind, device) in CELL_GATES.items():
+        w, l = sizes[device]
         if kind == "n":
             lines.append(nmos(f"load_{net}", "0", net, "0", "0", CELL_COUNT * w, l))
         else:
