@@ -64,15 +64,14 @@ xbr8 tail g8 g0 source vss combiner_branch
 * ----------------------------------------------------------------------------
 * Branch current reference
 * ----------------------------------------------------------------------------
-* nbias sits between 0.96 and 1.01 V at the three corners, so a long device on
-* it carries 8.0, 7.6 and 7.1 uA at tt, slow and fast (operating point of
-* ring_bias and the combiner with one branch held on). In power-down nbias
-* rises to vdd and run is low, which opens the reference branch. The branch
-* runs with the ring, not with den: switched by den, its gate charge pulled
-* nbias down 10 mV at every carrier turn-on and slowed the ring by 1.1 % for
-* a period (137 ps of ring phase), which the loop then rang out for over a
+* A copy of the ring bias's nbias diode, at its length, so the branch current
+* follows the referenced bias current and neither the supply nor the
+* temperature. In power-down nbias rises to vdd and run is low, which opens
+* the reference branch. The branch runs with the ring, not with den: switched
+* by den, its gate charge pulled nbias down at every carrier turn-on and
+* slowed the ring for a period, which the loop then rang out for over a
 * microsecond (design notes, carrier error).
-xref     mirror nbias  refsrc vss sg13_lv_nmos w=0.3u  l=3.6u  as=0.087p  ad=0.087p  ps=1.18u pd=1.18u $ long for little process and temperature spread
+xref     mirror nbias  refsrc vss sg13_lv_nmos w=0.17u l=0.5u  as=0.0493p ad=0.0493p ps=0.92u pd=0.92u $ nearly the nbias diode, about 9.7 uA
 xrefen   refsrc run    vss    vss sg13_lv_nmos w=0.5u  l=0.13u as=0.145p  ad=0.145p  ps=1.58u pd=1.58u
 xmirror  mirror mirror vdd    vdd sg13_lv_pmos w=4u    l=0.5u  as=1.16p   ad=1.16p   ps=8.58u pd=8.58u $ wide, drain headroom for xref at slow
 xcopy    vref   mirror vdd    vdd sg13_lv_pmos w=4u    l=0.5u  as=1.16p   ad=1.16p   ps=8.58u pd=8.58u

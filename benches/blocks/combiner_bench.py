@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
 
 from benches import reach, ring_mismatch as ring  # noqa: E402
-from wadil import measure, spice  # noqa: E402
+from wadil import bench, measure, spice  # noqa: E402
 
 REF_PERIOD     = 5 / (reach.TARGET_MHZ * 1e6)
 CARRIER_PERIOD = 1 / (9 * reach.TARGET_MHZ * 1e6)
@@ -25,6 +25,17 @@ DEN_EDGE       = 100e-12
 
 ON_BAND        = 0.9      # carrier on once the envelope stays above this share
 OFF_BAND       = 0.01     # and off once it stays below this share
+
+# The loop holds the ring on its target whenever the carrier is on, since data
+# waits for ready, so the deck sets vctrl where the ring runs at 101.65 MHz at
+# the picked code: a quadratic through ring runs at three vctrl levels. The
+# combiner's load moves the ring by 0.5 to 1.2 % from the ring-only runs, so a
+# carrier further than CARRIER_RETUNE off 914.85 MHz moves vctrl once more by
+# the quadratic's slope and runs the deck again, and the carrier must then lie
+# within CARRIER_TOLERANCE.
+TUNE_FRACTIONS    = (0.35, 0.65)
+CARRIER_RETUNE    = 0.002
+CARRIER_TOLERANCE = 0.005
 
 SAVED = ["v(load)", "v(rf)", "v(xdut.tail)", "v(den)",
          "i(vsup)", "i(vcoil)", "i(vring)", "i(vload)"] + ring.GATES
@@ -114,25 +125,66 @@ def figures(waves, vdd):
     return rows
 
 
-def main():
-    corner = spice.corner()
-    vdd = corner["vdd"]
-    folder = spice.workdir("combiner")
-    code, _, _ = reach.pick_code(vdd, folder)
+def vctrl_fit(code, measured, vdd, folder, name, temp=None):
+    """Quadratic of the ring-only frequency (MHz) in vctrl as a fraction of vdd."""
+    time, p0, supply, _, _, segments, _ = reach.simulate(f"tune_{name}", [code], list(TUNE_FRACTIONS),
+                                                         vdd, folder, temp=temp)
+    (low, _), (high, _) = reach.segment_figures(time, p0, supply, segments, vdd, f"tune_{name}")
+    frequencies = [low, measured[code], high]
+    if not frequencies[0] < frequencies[1] < frequencies[2]:
+        raise spice.SimulationError(f"{name}: ring frequency {frequencies} MHz does not rise with vctrl")
+    return np.polyfit([TUNE_FRACTIONS[0], 0.5, TUNE_FRACTIONS[1]], frequencies, 2)
 
+
+def fraction_for(fit, target_mhz, name):
+    """vctrl as a fraction of vdd where the fit gives the target, within 0.1 to 0.9."""
+    shifted = np.array(fit, dtype=float)
+    shifted[-1] -= target_mhz
+    roots = [r.real for r in np.roots(shifted) if abs(r.imag) < 1e-9 and 0.1 <= r.real <= 0.9]
+    if not roots:
+        raise spice.SimulationError(f"{name}: no vctrl within 0.1 to 0.9 vdd puts the ring on {target_mhz:.3f} MHz")
+    return min(roots, key=lambda r: abs(r - 0.5))
+
+
+def run(vdd, folder, name, temp=None):
+    """The band pick and the combiner deck at one supply and temperature,
+    with the carrier where the locked loop holds it."""
+    code, measured, _ = reach.pick_code(vdd, folder, temp)
+    fit = vctrl_fit(code, measured, vdd, folder, name, temp)
     den = (f"pwl(0 0 {DEN_ON:.4e} 0 {DEN_ON + DEN_EDGE:.4e} {vdd} "
            f"{DEN_OFF:.4e} {vdd} {DEN_OFF + DEN_EDGE:.4e} 0)")
-    waves = ring.run_deck(folder, "combiner", "Combiner on the ring into the board",
-                          ring.ring_and_combiner(vdd, code, den), SAVED, STOP)
+    target = 9 * reach.TARGET_MHZ
+    fraction = fraction_for(fit, reach.TARGET_MHZ, name)
+    for attempt in range(2):
+        waves = ring.run_deck(folder, name, "Combiner on the ring into the board",
+                              ring.ring_and_combiner(vdd, code, den, temp, fraction), SAVED, STOP)
+        rows = figures(waves, vdd)
+        carrier = dict((row[0], row[1]) for row in rows)["carrier_mhz"]
+        if attempt == 1 or abs(carrier / target - 1) <= CARRIER_RETUNE:
+            break
+        # The combiner's pull on the ring is taken as a fixed ratio
+        fraction = fraction_for(fit, reach.TARGET_MHZ * target / carrier, name)
+    if abs(carrier / target - 1) > CARRIER_TOLERANCE:
+        raise measure.MeasurementError(f"{name}: carrier at {carrier:.2f} MHz, more than "
+                                       f"{CARRIER_TOLERANCE:.1%} off {target:.2f} MHz")
+    return [("ring_code", code, "d"), ("vctrl_fraction", fraction, ".4f")] + rows
 
-    print(f"ring_code = {code}")
-    for name, value, form in figures(waves, vdd):
-        print(f"{name} = {value:{form}}")
+
+def main():
+    """At the corner, or with --ends at the corner's process and the two
+    supply and temperature ends of the band (the low-current and the
+    high-current end of the branch reference)."""
+    corner = spice.corner()
+    if "--ends" not in sys.argv[1:]:
+        folder = spice.workdir("combiner")
+        for name, value, form in run(corner["vdd"], folder, "combiner"):
+            print(f"{name} = {value:{form}}")
+        return
+    folder = spice.workdir("combiner_ends")
+    for end, (vdd, temp, _, _) in reach.BAND_ENDS.items():
+        for name, value, form in run(vdd, folder, f"combiner_{end}", temp):
+            print(f"{end}_{name} = {value:{form}}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError, OSError, ValueError) as error:
-        print(f"combiner_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run("combiner_bench", main)
