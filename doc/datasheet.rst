@@ -31,8 +31,8 @@ The blocks are listed in the table below.
        pair, a PMOS starving device, a 5-bit cap_cmim bank and an injection
        device. The ring is drawn and extracted.
    * - ring_bias
-     - Shared starving bias, the fine transconductor on vctrl and the PMOS
-       replica
+     - Shared starving bias from a Vgs/R current reference, the fine
+       transconductor on vctrl and the PMOS replica
    * - pulse_generator
      - Alignment inverter and NAND, one pulse per reference cycle on cell 0
    * - divider
@@ -158,7 +158,10 @@ ring's extracted netlist (capacitance only) with every other block as a
 schematic with estimated wire loads. "Model" figures come from the loop and
 spur model in wadil/model.py, fed by block benches at the same corner. The
 corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
-(ff, 1.32 V, 85 C, bcs passives).
+(ff, 1.32 V, 85 C, bcs passives). "Ring schematic" figures run the whole
+circuit with the ring's schematic and its estimated wire loads
+(schematic.toml), and "block bench" figures the ring and combiner alone at
+the corner's process and the supply and temperature named.
 
 .. list-table::
    :header-rows: 1
@@ -172,44 +175,58 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
      - Run
    * - Wake-up, data low (us)
      - at most 3 (stretch 1.5)
-     - 0.868
-     - 1.035
-     - 0.622
+     - 0.829
+     - 1.257
+     - 0.671
      - extracted ring
      - A
    * - Wake-up, ring.toml row (us)
      - at most 3, tt
-     - 0.868
+     - 0.829
      -
      -
      - extracted ring
      - A
+   * - Wake-up, ring's schematic (us)
+     - at most 3
+     - 0.787
+     - 1.004
+     - 0.601
+     - ring schematic
+     - A
    * - Model against transistors on wake-up (%)
      - at most 20
-     - 7.7
-     - 4.6
-     - 2.8
+     - 0.9
+     - 2.2
+     - 4.7
      - model against extracted ring
      - A
    * - Carrier error, two leading ones, data rising 3 us after release (ppm)
      - at most 100
-     - 57.1
-     - 72.4
-     - 46.5
+     - 50.4
+     - 58.8
+     - 66.7
      - extracted ring
      - A
    * - Output power into 50 ohms (dBm)
      - at least -18
-     - -14.11
-     - -17.06
-     - -14.01
+     - -13.38
+     - -16.53
+     - -12.31
      - extracted ring
+     - A
+   * - Output power at 1.08 V and 85 C, carrier on the tank (dBm)
+     - at least -18 (project row)
+     - -15.13
+     - -17.03
+     - -14.45
+     - block bench, extracted ring
      - A
    * - Active supply current, data high (uA)
      - at most 540, tt
-     - 484.8
-     - 352.6
-     - 588.8
+     - 528.7
+     - 392.3
+     - 669.0
      - extracted ring
      - A
    * - OOK bit errors, 1 1 0 1 at 3 Mb/s
@@ -223,71 +240,85 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
      - at most 2, fast
      -
      -
-     - 1.693
+     - 1.805
      - extracted ring
      - A
    * - Reference spur, +-20.33 MHz, five seeds (dBc)
      - at least 35 (stretch 45)
-     - 48.2 to 71.0
-     - 43.2 to 71.0
-     - 51.8 to 69.1
+     - 48.8 to 81.6
+     - 51.0 to 73.8
+     - 47.4 to 72.9
      - model, extracted ring
      - A
    * - Reference sidebands, +-20.33 MHz, 667 ns window (dBc)
      - at least 35 (project row)
-     - 65.5
-     - 69.2
-     - 54.1
+     - 58.9
+     - 50.4
+     - 70.6
      - extracted ring
      - A
    * - Sidebands at +-40.66 MHz, 667 ns window (dBc)
      - aim 45, reported
-     - 31.9
-     - 31.6
-     - 32.4
+     - 36.0
+     - 39.3
+     - 35.7
      - extracted ring
      - A
    * - Ring-rate spur, +-101.7 MHz, five seeds (dBc)
-     - at least 30, not met at fast
-     - 30.3 to 36.3
-     - 30.2 to 42.3
-     - 28.8 to 34.6
+     - at least 30, not met
+     - 28.0 to 43.5
+     - 27.6 to 40.7
+     - 27.7 to 43.6
      - model, extracted ring
      - A
    * - Ring-rate sidebands, +-101.65 MHz, 667 ns window (dBc)
      - reported
-     - 66.5
-     - 54.0
-     - 65.4
+     - 65.1
+     - 56.0
+     - 59.1
      - extracted ring
      - A
    * - Loop phase margin (deg)
      - at least 45
-     - 54.0
-     - 49.7
-     - 59.6
+     - 58.5
+     - 59.0
+     - 62.0
      - model, extracted ring
      - A
    * - Loop crossover (MHz)
      -
-     - 1.12
-     - 1.06
-     - 1.15
+     - 0.99
+     - 0.81
+     - 1.07
      - model, extracted ring
      - A
    * - Pad trough, carrier on (V)
      - at least 0.3
-     - 0.528
-     - 0.588
-     - 0.639
+     - 0.474
+     - 0.562
+     - 0.511
      - extracted ring
+     - A
+   * - Pad trough at 1.32 V and -20 C (V)
+     - at least 0.3 (project row)
+     - 0.486
+     - 0.558
+     - 0.454
+     - block bench, extracted ring
      - A
    * - Cascode drain-source peak (V)
      - at most 1.5
-     - 1.129
-     - 1.004
-     - 1.068
+     - 1.187
+     - 1.030
+     - 1.211
      - extracted ring
+     - A
+   * - Cascode drain-source peak at 1.32 V and -20 C (V)
+     - at most 1.5 (project row)
+     - 1.334
+     - 1.288
+     - 1.335
+     - block bench, extracted ring
      - A
    * - Divider count errors
      - 0
@@ -296,65 +327,86 @@ corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast
      - 0
      - extracted ring
      - A
+   * - Divider count errors, ring's schematic
+     - 0
+     - 0
+     - 0
+     - 0
+     - ring schematic
+     - A
    * - Searched code, pre-run pick
      - offset 0 or +-1 (project row)
-     - 16, 16
-     - 2, 2
-     - 25, 25
+     - 15, 15
+     - 6, 5
+     - 17, 17
      - extracted ring
      - A
    * - Search residual (%)
      - within +-2.7
-     - +0.33
-     - +0.32
-     - +0.21
+     - -0.13
+     - -0.84
+     - +0.55
      - extracted ring
      - A
    * - Fine reach down / up, vctrl 0.25 to 0.75 vdd (%)
      - -4 / +4 or wider
-     - -5.25 / +5.56
-     - -4.24 / +4.33
-     - -6.31 / +7.55
+     - -7.61 / +6.99
+     - -4.79 / +4.92
+     - -10.57 / +9.10
+     - extracted ring
+     - A
+   * - Band margin at 1.32 V and -20 C, code 31 (%)
+     - at least 0 (project row)
+     - 25.8
+     - 27.5
+     - 26.1
+     - extracted ring
+     - A
+   * - Band margin at 1.08 V and 85 C, code 0 (%)
+     - at least 0 (project row)
+     - 37.6
+     - 22.4
+     - 48.1
      - extracted ring
      - A
    * - Kvco (%/V)
      - within a factor of 1.5
-     - 35.0
-     - 33.6
-     - 38.6
+     - 30.3
+     - 23.9
+     - 35.4
      - extracted ring
      - A
    * - Rising against falling delay (%)
      - within +-10
-     - +4.3
-     - +7.6
-     - -4.7
+     - +1.6
+     - +3.5
+     - -7.8
      - extracted ring
      - A
    * - Ring current with its bias (uA)
      -
-     - 186
-     - 132
-     - 238
+     - 199
+     - 161
+     - 245
      - extracted ring
      - A
    * - Largest injection step, five seeds (ps)
      - at most 10
-     - 4.34 to 4.92
+     - 4.05 to 5.90
      -
      -
      - extracted ring
      - A
    * - Injection lock range, five seeds (ppm)
      - at least 40
-     - 87.9 to 99.5
+     - 77.5 to 120.2
      -
      -
      - extracted ring
      - A
    * - Branch-pulse spacing spread, five seeds (ps)
      - at most 3.3, not met
-     - 5.14 to 12.25
+     - 6.82 to 10.16
      -
      -
      - extracted ring
@@ -382,18 +434,19 @@ The runs are the following.
    * - Run
      - What was run
    * - A
-     - CI run of 2026-12-22 on a clean clone at commit f6e0d1e (bash
-       .ci/run, 46 minutes on 8 cores). ring.toml ended SIGNOFF PASS, and
-       wadil.toml ended SIGNOFF OPEN with the ring_spur and ring_spacing
-       rows open and every planted fault caught.
+     - CI run of 2026-12-24 on a clean clone at commit 0cd832e (bash
+       .ci/run, 82 minutes on 8 cores). ring.toml and schematic.toml
+       ended SIGNOFF PASS, and wadil.toml ended SIGNOFF OPEN with the
+       ring_spur and ring_spacing rows and the loop_r1_decade fault open and
+       the other three planted faults caught.
    * - E
-     - ring_noise bench at tt, single run of 2026-12-22 outside CI, with
+     - ring_noise bench at tt, single run of 2026-12-23 outside CI, with
        the present extracted ring in the loop model (table below)
    * - F
-     - scripts/plot_datasheet.py (tuning and drift on the reach bench's
-       decks at their earlier 100 ps step, present extracted ring, tt;
+     - scripts/plot_datasheet.py (tuning at tt and drift at the three
+       corners on the reach bench's decks with the present extracted ring;
        precharge on the glue with its vpre capacitor, loop_filter and
-       ring_bias schematics, all three corners), 2026-12-22 outside CI
+       ring_bias schematics, all three corners), 2026-12-23 outside CI
 
 Every row that is not met or not built stands in signoff/pending, which CI
 prints.
@@ -429,34 +482,34 @@ schematic stage and block runs of the extracted ring, run E).
      - Loop alone
      - Loop and injection
    * - Carrier phase noise at 100 kHz (dBc/Hz)
-     - -53.2
-     - -75.0
-     - -75.2
+     - -41.2
+     - -61.6
+     - -61.7
    * - Carrier phase noise at 1 MHz (dBc/Hz)
-     - -82.2
-     - -82.6
-     - -82.8
+     - -68.8
+     - -68.5
+     - -68.6
    * - Carrier phase noise at 10 MHz (dBc/Hz)
-     - -107.6
-     - -107.6
-     - -107.6
+     - -92.8
+     - -92.8
+     - -92.8
    * - rms jitter, 10 kHz to 10.17 MHz (ps)
      -
-     - 36.4
-     - 35.7
+     - 174.5
+     - 173.8
 
-The shared bias carries 95 % of the ring's frequency noise at 1 MHz, and
-the flicker noise of the PMOS replica diode in ring_bias (xrdiode, 0.34 by
-0.4 um), which sets every PMOS starving current, carries 65 % on its own.
-The ring's period jitter from the stages' white noise is 1.49 ps rms. In the
-model the pulse settles 0.19 ns ahead of p0's falling edge, on the falling
-flank of the phase response, and one pulse removes 0.89 % of a phase error
-(standard error 0.09 %). At the response's steepest slope it would remove
-1.29 %. The injection therefore lowers the phase noise by 0.2 dB at 100 kHz
-and 1 MHz, and the loop (crossover 1.12 MHz, 54 degrees of phase margin)
-sets the close-in noise. The tt transmit run puts the locked pulse 0.50 ns
-after the edge, where the response is flat, so on the transistors the
-injection's share at lock is smaller still.
+The shared bias carries 99.7 % of the ring's frequency noise at 1 MHz. Of
+the bias's own noise there, the reference's PMOS mirror diode (xmp1) carries
+26.5 %, the nbias diode 12.9 %, the nbias copy 12.8 %, the PMOS replica diode
+9.6 %, the reference's second mirror device 6.9 % and the 94 kohm resistor
+6.6 %: the small mirror devices of the referenced bias, at 5 to 14 uA, set
+every starving current, and their noise moves all eighteen edges together.
+The ring's period jitter from the stages' white noise is 1.93 ps rms. In the
+model the pulse settles 1.09 ns ahead of p0's falling edge, where one pulse
+removes 0.16 % of a phase error (standard error 0.21 %), against 1.21 % at
+the response's steepest slope, so the injection lowers the phase noise by
+less than 0.1 dB, and the loop (crossover 0.99 MHz, 58.5 degrees of phase
+margin) sets the close-in noise.
 
 5 Special cases and limits of use
 =================================
@@ -465,7 +518,7 @@ injection's share at lock is smaller still.
 ----------------------------------
 
 From power-on with pd high, the 0.15 uA vpre divider brings vctrl within 1 %
-of its final level in 15.1, 21.7 and 9.1 us at tt, slow and fast (run F). The
+of its final level in 15.2, 21.7 and 9.0 us at tt, slow and fast (run F). The
 first release after power-on must therefore follow a search, whose stiff
 divider sets vpre within the search's settling cycles, or a power-down of at
 least 22 us.
@@ -483,13 +536,16 @@ code and the next release wakes with it.
 ------------------------------------------------------
 
 The retained code is not corrected for a change of supply or temperature
-after the search. At the searched code at tt, with vctrl and vpre at half the
-supply, the free-running ring moves by +1.40 % per 10 mV of supply and by
--2.21 % per 10 C (run F). The loop holds the carrier while the free-running
-offset stays inside the fine reach, which is at least 4 % each way, less the
-search residual of up to 2.7 %. In the worst case that leaves 1.3 %, about
-9 mV of supply or 6 C. A new search is needed after a larger change, and a
-code found at 1.32 V may lie beyond the fine reach at 1.08 V.
+after the search. At the searched code, with vctrl and vpre at half the
+supply, the free-running ring moves by +0.41 % per 10 mV of supply and
++0.16 % per 10 C at tt, +1.54 % per 10 mV and +0.04 % per 10 C at slow, and
+-0.19 % per 10 mV and +0.08 % per 10 C at fast (run F). The loop holds the
+carrier while the free-running offset stays inside the fine reach, which is
+at least 4 % each way, less the search residual of up to 2.7 %. In the worst
+case that leaves 1.3 %: about 32 mV of supply at tt, 8 mV at slow and 68 mV
+at fast, and more than the whole temperature range at each corner. A new
+search is needed after a larger change of supply, and a code found at
+1.32 V may lie beyond the fine reach at 1.08 V.
 
 6 Plots
 =======
@@ -497,7 +553,7 @@ code found at 1.32 V may lie beyond the fine reach at 1.08 V.
 .. figure:: ring_layout.png
    :width: 100 %
 
-   Figure 1. The drawn ring, 129.6 by 27.8 um, nine stages in folded,
+   Figure 1. The drawn ring, 129.7 by 32.3 um, nine stages in folded,
    mirrored slices (scripts/plot_layout.py on build/gds/ring.gds from
    make layout).
 

@@ -57,7 +57,17 @@ and the extracted-ring transmit 1914 s, and the search runs 1111, 1038 and
 1199 s, with the whole CI at 46 minutes. The transmit deck without the vpre
 capacitor took 1475 s at tt and at slow when it ran under signoff sim beside
 at most seven other ngspice runs, so eight runs on eight cores stretch each one's CPU time by
-about 30 %. Both benches keep a 50 minute limit.
+about 30 %. Other work on the host stretches them further, so each bench's
+time-out is now about twice its longest run with every core busy: 80 minutes
+for the whole-circuit runs, 30 for the power-down run and 15 to 20 for the
+block benches. In the CI run at commit 0cd832e the transmit runs took 1869 to
+1896 s, the extracted-ring transmit 1879 s, the search runs 1491 to 1693 s and the
+three wake-up runs of schematic.toml 1179 to 1355 s, and the whole CI
+82 minutes on 8 cores, over the 50 minutes it took before: the three
+schematic wake-up runs add about 3900 s of CPU, the faults check runs the
+power-down and loop benches again, and the eight cores carry some 28000 s of
+CPU in all. Shortening it (fewer whole-circuit runs, or wake-up runs that
+stop at lock) is not done.
 
 1.4 reltol of the power-up run
 ------------------------------
@@ -152,8 +162,9 @@ leakage at fast (operating point of both inverters, fast).
 With the fixed starving device's gate at vdd, the code-16 frequency at slow
 was 0.63 of typical and at fast 1.38 (reach bench, all corners). That 2.2x
 spread is more than a 5-bit bank with 2.8 % steps covers (about 1.86x). The
-fixed gate is now biased near two PMOS gate-source voltages, which holds its
-overdrive nearly constant over process and supply.
+fixed gate was then biased near two PMOS gate-source voltages, which held its
+overdrive nearly constant over process and supply. That bias followed the
+supply and temperature, and a referenced one replaced it (note 11.2).
 
 3.2 Fine-gate level shift clamping at the slow corner
 -----------------------------------------------------
@@ -905,10 +916,14 @@ at fast (-0.72 %, 79.4 cycles) each counted 80 in a window.
 8 Crossings
 ===========
 
-The block benches ran once at the crossings of the specification's ranges,
-outside the sign-off, with the extracted ring (scripts/crossings.py, and the
-divider block bench for the two supply crossings). Every block worked at
-every crossing. The table below gives the figures that bear on a row.
+The block benches ran once at the six crossings of the specification's
+ranges that wadil/spice.py lists, outside the sign-off, with the extracted
+ring (scripts/crossings.py, 2026-12-23): slow transistors cold at high
+supply and fast transistors hot at low supply, each process with the other
+end's passives, and the two ends that move the ring furthest, fast
+transistors cold at high supply and slow transistors hot at low supply. The
+table below gives the figures that bear on a row. The output power is from
+the combiner block bench with vctrl set for a 914.85 MHz carrier (note 11.4).
 
 .. list-table::
    :header-rows: 1
@@ -920,40 +935,97 @@ every crossing. The table below gives the figures that bear on a row.
      - Output power (dBm)
      - Pad trough (V)
    * - ss, -20 C, 1.32 V, wcs
-     - 24
-     - -5.25 / +5.70
-     - +5.8
-     - -12.97
-     - 0.547
+     - 15
+     - -6.05 / +7.02
+     - +9.25
+     - -13.04
+     - 0.558
    * - ff, 85 C, 1.08 V, bcs
-     - 12
-     - -5.56 / +6.08
-     - -6.8
-     - -17.19
-     - 0.604
+     - 16
+     - -8.17 / +5.91
+     - -8.06
+     - -14.45
+     - 0.441
    * - ff, 85 C, 1.32 V, wcs
-     - 21
-     - -6.25 / +7.45
-     - -7.4
-     - -15.98
-     - 0.776
+     - 2
+     - -12.09 / +10.98
+     - -5.01
+     - -14.37
+     - 0.675
    * - ss, -20 C, 1.08 V, bcs
+     - 13
+     - -4.28 / +4.07
+     - +1.69
+     - -14.87
+     - 0.469
+   * - ff, -20 C, 1.32 V, bcs
+     - 16
+     - -10.43 / +9.77
+     - +3.49
+     - -11.68
+     - 0.454
+   * - ss, 85 C, 1.08 V, wcs
      - 5
-     - -4.19 / +4.30
-     - +4.5
-     - -16.55
-     - 0.565
+     - start check fails
+     -
+     - -17.03
+     - 0.595
 
-The output power is from the combiner block bench with vctrl held at vdd/2,
-so the carrier sits up to 2.3 % off the tank, and is lower than the locked
-circuit's. ff hot at 1.08 V gives the lowest power of the four, -17.19 dBm,
-inside the -18 dBm row but under the -17.5 dBm the plan aims for, and its
-largest bank step near the pick is 4.0 % (reach bench). The divider divided
-by five with a duty within 0.3 % of half at ss cold 1.32 V and ff hot 1.08 V
-(divider block bench). The power-up bench of the glue and the logic cells ran at every crossing
-with no failure and no undefined point, and the filter bench ran there with
-the divider to mid-supply (null 16.1 to 24.1 MHz, 40.66 MHz ripple 10.4 to
-15.4 mV) (scripts/crossings.py, 2026-12-22).
+With ss transistors at 85 C and 1.08 V the reach bench stops at its start
+check, because the reference starts slowly there (note 11.2), and gives no
+reach; the code is the combiner bench's pick. The referenced bias follows the
+rppd's corner, so ff transistors with wcs passives run the ring at code 2,
+and ss transistors with bcs passives leave code 31 with the fine reach only
+2.88 % below the target at 1.32 V and -20 C (reach bench's band margin),
+still inside. The power-up bench of the glue and the logic cells ran at
+every crossing with no failure and no undefined point, and the filter bench
+ran there with the divider to mid-supply (null 16.1 to 24.3 MHz, 40.66 MHz
+ripple 10.7 to 16.1 mV).
+
+8.1 Whole circuit at the two ends
+---------------------------------
+
+The whole circuit with the extracted ring ran at the two ends that move the
+ring furthest, with the code that the band pick gives by the search's rule
+(make transmit_crossings, 2026-12-23, outside CI, 2470 and 2561 s of CPU).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, -20 C, 1.32 V, bcs
+     - ss, 85 C, 1.08 V, wcs
+   * - Code
+     - 16
+     - 5
+   * - Wake-up (us)
+     - 0.484
+     - 1.128
+   * - Model's wake-up against the transistors' (%)
+     - 21.9
+     - 0.3
+   * - Carrier error, data rising 3 us after release (ppm)
+     - 57.4
+     - 57.3
+   * - Output power into 50 ohms (dBm)
+     - -11.69
+     - -17.05
+   * - Supply current, data high (uA)
+     - 650.6
+     - 395.2
+   * - OOK bit errors, divide errors
+     - 0, 0
+     - 0, 0
+   * - Reference sidebands, +-20.33 MHz (dBc)
+     - 60.0
+     - 79.2
+   * - Pad trough (V), cascode peak (V)
+     - 0.453, 1.335
+     - 0.593, 0.940
+
+At fast transistors, 1.32 V and -20 C the model's wake-up, 0.590 us, is
+21.9 % over the transistors' 0.484 us, past the 20 % that the model's row
+holds at the corners. The case stands in signoff/pending.
 
 9 Slow-corner transmit waveforms
 ================================
@@ -1017,3 +1089,210 @@ and ready stayed low because no search had completed. The ring locked
 0.803 us after release, and the divider made no divide error (search_abort,
 tt, extracted ring, 2026-12-22, outside CI, 1943 s, before the vpre
 capacitor of note 4.18).
+
+11 Supply and temperature ends
+==============================
+
+11.1 Band out of reach at the supply and temperature ends
+---------------------------------------------------------
+
+The slow corner pairs low supply with cold and the fast corner high supply
+with heat, and for the ring those drifts cancel, so the two conditions that
+move it furthest were never run: fast transistors at 1.32 V and -20 C, and
+slow transistors at 1.08 V and 85 C. The ring bias then held nbias near two
+PMOS gate-source voltages, so at a fixed code the ring moved by about +1.4 %
+per 10 mV and -2.2 % per 10 C. The reach bench now runs code 31 with vctrl at
+a quarter of the supply at 1.32 V and -20 C, and code 0 with vctrl at three
+quarters at 1.08 V and 85 C, at each corner's process (rows band_cold_high
+and band_hot_low). On the design at commit ab0d981 code 31 ran 18.1 % above
+101.65 MHz at fast and 0.8 % above it at tt, and code 0 6.3 % below it at
+slow (reach, signoff sim, extracted ring).
+
+The ring's starving current now comes from a reference of its own (note
+11.2), and the starving devices run at a low overdrive: the PMOS is 10.55u
+by 0.4u and the fixed NMOS 2.9u by 0.5u, twice their former widths, so the
+switches keep their headroom at 1.08 V and the delay follows the bias current
+rather than the supply. Code 31 with the fine reach down now lies 25.8,
+27.5 and 26.1 % below the target at 1.32 V and -20 C, and code 0 with the
+reach up 37.6, 22.4 and 48.1 % above it at 1.08 V and 85 C, at tt, slow and
+fast, and the fine reach at vpre is -7.61 / +6.99, -4.79 / +4.92 and
+-10.57 / +9.10 % (reach, CI run A of the datasheet). At the searched code
+the ring now moves by +0.41, +1.54 and -0.19 % per 10 mV and by +0.16, +0.04
+and +0.08 % per 10 C at tt, slow and fast (datasheet section 5.3): at slow,
+1.08 V leaves the switches little headroom, and the delay still follows the
+supply there.
+
+11.2 Referenced bias
+--------------------
+
+The reference holds xm1's gate-source voltage across 94 kohm of rppd with a
+follower and a PMOS mirror. xm1 runs at its zero-temperature-coefficient
+density, where its gate-source voltage moves with process as the rppd does.
+The reference current is 4.94 to 5.26 uA at the three corners and at the
+crossings with each process's own passives, and 3.86 and 6.14 uA with ff
+transistors and wcs passives and with ss transistors and bcs passives
+(operating points of ring_bias alone, 2026-12-23). nbias is a mirror of it
+into a diode a sixteenth of a cell's fixed device, and the fine pair's tail a
+fixed share of it.
+
+The loop has a state with no current. In power-down the follower's gate is
+held low and the mirror's gate high. At release a weak PMOS holds kick high
+until refx rises, which lifts the follower's gate through an NMOS follower
+and draws the mirror's gate down through the resistor, because the mirror's
+gate load would take about 8 ns to charge at the resistor's own current.
+
+The first ring period after release spans the start of the bias, with nbias
+falling from the supply, so the reach bench's start check, which rejects a
+ring started in a harmonic mode, judges the median of the first three
+periods, since a harmonic mode shortens every one of them, and the bench's
+first segment runs 40 ns longer while the bias settles. With ss transistors
+at 1.08 V and 85 C the check still fails: the first three periods are 12.51,
+10.95 and 9.20 ns against 8.45 ns settled, because the reference takes about
+30 ns to pull its mirror gate down from the supply, and nbias dips from 0.80
+to 0.62 V meanwhile (scripts/crossings.py, extracted ring, 2026-12-23). The
+ring starts in its fundamental mode, slowly. A faster start of the reference
+is not built, and the case stands in signoff/pending.
+
+11.3 Edge balance at the crossings
+----------------------------------
+
+With the PMOS starving device at 10.4u the rising delay exceeded the falling
+one by 10.04 % with ss transistors at 1.32 V and -20 C, against the +-10 %
+of the ring_edge_balance row, and fell to -7.39 % with ff transistors at
+1.08 V and 85 C (scripts/crossings.py, extracted ring, 2026-12-23). The
+device is now 10.55u, 1.4 % more current, and the balance at those two
+crossings is +9.25 and -8.06 % (scripts/crossings.py, extracted ring,
+2026-12-23).
+
+11.4 Output power at low supply and heat
+----------------------------------------
+
+With slow transistors at 1.08 V and 85 C the output power fell to
+-19.51 dBm in the whole circuit on the design at commit ab0d981, with the
+ring's schematic standing in for the extracted ring, which could not reach
+the target there. The branch reference followed the ring bias, which
+followed supply and temperature. The combiner block bench now runs the carrier at 1.08 V and
+85 C at each corner's process (row output_power_hot_low), and at 1.32 V and
+-20 C for the pad trough and cascode stress (rows pad_trough_cold_high and
+cascode_stress_cold_high). The branch reference xref is now a copy of the
+referenced nbias diode, so its current no longer follows the supply and
+temperature.
+
+With vctrl held at half the supply, as the block bench first ran, the row
+still missed at slow: -19.07 dBm, and -19.66 dBm once the PMOS starving
+device was trimmed (note 11.3). There the carrier sat at the code's own
+frequency, 937.5 MHz, 2.5 % above 914.85 MHz and off the tank. The same deck
+with vctrl at 0.44 V put the carrier at 917.0 MHz and gave -17.24 dBm
+(combiner block bench deck, slow, 1.08 V, 85 C, extracted ring, 2026-12-23,
+outside CI). The carrier is on only after ready, when the loop holds it at
+914.85 MHz, so the bench now sets vctrl where the ring runs at 101.65 MHz
+at the picked code, from a quadratic through ring runs at three vctrl
+levels, corrects it once for the combiner's pull on the ring, and fails when
+the carrier lies more than 0.5 % off. It gives -15.13, -17.03 and
+-14.45 dBm at tt, slow and fast at 1.08 V and 85 C, with the pad trough at
+0.486, 0.558 and 0.454 V and the cascode stress at 1.334, 1.288 and 1.335 V
+at 1.32 V and -20 C (combiner block bench --ends, extracted ring,
+2026-12-23, outside CI). On the design at ab0d981 the bench finds no vctrl
+that puts code 0 on the target at slow (the band fault of note 11.1), and
+the row fails there.
+
+Before the bench held the carrier on the tank, five changes were tried at
+slow with vctrl at half the supply: xref from 0.15u to 0.17u (+0.4 dB, kept),
+switches of 12u and a cascode of 32u (+0.6 dB), a current source and replica
+1.5 times wider (+0.67 dB, with 19 uA more at tt, past the 540 uA row), a
+cascoded replica and a replica stacked with a copy of the switch path (no
+gain). None but the first was kept.
+
+11.5 Ring-rate spur with the low-overdrive starving devices
+-----------------------------------------------------------
+
+With the referenced bias the ring-rate spur fell to 28.0 to 43.5 dBc at tt,
+27.6 to 40.7 at slow and 27.7 to 43.6 at fast over five seeds (spurs, CI run A
+of the datasheet), so tt and slow, which met the 30 dBc row before (30.3 and
+30.2 dBc at worst), now miss it too, and the branch-pulse spacing spread at tt
+is 6.82 to 10.16 ps against 5.14 to 12.25 ps before. The starving devices now
+run at twice their width and the same length, so at a lower overdrive. The kit
+draws a threshold step of 3.9 mV um for the NMOS and 2.2 mV um for the PMOS
+over the root of the area, and a length step of 2 nm whatever the width: twice
+the width takes a factor of 1.4 off the threshold step, the lower overdrive
+puts about as much back on the current's sensitivity to it, and the length
+step's share is unchanged.
+
+Three changes were tried on the referenced bias (ring_mismatch and spurs,
+tt, 2026-12-23, outside CI):
+
+- starving devices and their bias copies at twice the width and length (area
+  four times): the bias lines then carried four times the gate load, and at
+  130 ns after release the ring period was still moving by 0.5 % a period, so
+  the bench's windows held no settled ring.
+- the fixed NMOS and its copies alone at twice the width and length: the
+  spacing spread rose from 5.66 to 10.93 ps to 7.45 to 12.91 ps (ring's
+  schematic, five seeds).
+- a 0.2 um PMOS in the switching pair: the spacing spread fell to 5.05 to
+  9.87 ps on the schematic, but the spur on the extracted ring was 26.9 to
+  36.1 dBc at tt, with the worst seed no better.
+
+None was kept. The row is judged at the combiner's output; the plan holds it
+at the 50 ohm port, where the match lowers the line by some 10 dB, and that
+change is the next piece of work.
+
+11.6 Wire loads on the ring's schematic
+---------------------------------------
+
+The ring's schematic carried junction areas but no wire loads, while the
+drawn ring puts about 30 fF of wiring on every ring node. The schematic ring
+therefore ran about 30 % faster than the extracted one at the same code: at
+fast (ff, 1.32 V, 85 C) its slowest code ran at 116.6 MHz, and the whole
+circuit with the ring's schematic never came within 0.05 % of the target.
+No bench had run the ring's schematic in the whole circuit, because
+wadil.toml declares the ring's layout. signoff/schematic.toml now runs the
+transmit bench's wake-up at each corner on the ring's schematic (rows
+wakeup_schematic and divider_count_schematic), and on the design at commit
+ab0d981 with its new benches it failed at fast: the ring period never
+settled within 0.05 % (last error 10.7 %).
+
+ring_cell.sp and ring.sp now carry the wiring that scripts/wire_loads.py
+reads from the drawn ring's capacitance-only extraction: for a cell node its
+wiring to the rails and to nodes outside its stage, the median over the nine
+stages, and for a shared line its whole wiring. Each is a cparasitic, the
+kit's element for a wire load. Netgen takes cparasitic for a device that the
+layout lacks, so make layout writes copies of the two schematics without the
+wire loads (scripts/lvs_netlist.py) into build/lvs, which ring.toml compares
+with the layout. On the ring's schematic the whole circuit now wakes in
+0.787, 1.004 and 0.601 us at tt, slow and fast with no divide error, against
+0.829, 1.257 and 0.671 us on the extracted ring (CI run A of the datasheet).
+
+11.7 Phase noise of the referenced bias
+---------------------------------------
+
+The referenced bias raised the estimated carrier phase noise at tt with the
+loop from -75.0 to -61.6 dBc/Hz at 100 kHz, from -82.6 to -68.5 dBc/Hz at
+1 MHz and from -107.6 to -92.8 dBc/Hz at 10 MHz, and the rms jitter from
+36.4 to 174.5 ps (ring_noise, tt, extracted ring, 2026-12-23, outside CI,
+against the run of 2026-12-22). The bias now carries 99.7 % of the ring's
+frequency noise at 1 MHz. Its noise comes from the small mirror devices that
+carry 5 to 14 uA: the reference's PMOS mirror diode (26.5 % of it), the
+nbias diode (12.9 %), the nbias copy (12.8 %), the PMOS replica diode
+(9.6 %), the reference's second mirror device (6.9 %) and the resistor
+(6.6 %). Every starving current copies these, so their noise moves all
+eighteen edges of a period together. The specification sets no phase-noise
+row. A low-pass on the bias lines at about 100 kHz would take some 10 pF on
+nbias and on pbias, and a bypass at release to keep the bias settling within
+the wake-up; larger mirror devices at a higher current would take supply
+current that the 540 uA row does not leave. Neither was made, and the
+finding stands in signoff/pending.
+
+11.8 Planted loop fault after the referenced bias
+-------------------------------------------------
+
+The planted fault loop_r1_decade draws R1 a decade short, so the switched
+divider passes about 0.89 of the XOR swing to node1 instead of 0.45. On the
+design before the referenced bias it left 44.2, 44.2 and 43.6 deg of phase
+margin, under the 45 deg row. With the referenced bias Kvco fell to 23.9 to
+35.4 %/V, and the same fault leaves 49.1, 54.0 and 46.6 deg at tt, slow and
+fast (its fault run in the CI run at commit cce025b), so the row no longer
+catches it. The design is not made weaker for it: the fault stays in as a
+listed miss in signoff/pending, and loop_divider_gates, which swaps the
+gates of the divider's switches so that node1 takes the whole XOR swing,
+is planted beside it. It gives 20.1 to 30.3 deg (loop, signoff sim with its
+patch, 2026-12-23).

@@ -334,7 +334,40 @@ calculation, and the both-edge ring had its own such review.
      - With both edges starved, the PMOS starving gate rises to vdd in
        power-down and leaves four ring nodes held only by leakage.
      - serious
-     - An NMOS on run pulls the PMOS starving gate to vss in power-down, with
-       the replica's drain and the diode's supply opened at the same time.
+     - An NMOS on run holds the PMOS starving gate at vpre in power-down,
+       with the replica's drain and the diode's supply opened at the same
+       time.
      - powerdown.supply_ua at fast, and the ring's start in every transmit
        run.
+
+5 Findings at the supply and temperature ends
+=============================================
+
+Whole-circuit runs at the two supply and temperature ends that move the ring
+furthest, and on the ring's schematic, found these cases after the ring was
+drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - No code reached 101.65 MHz at ff 1.32 V -20 C or ss 1.08 V 85 C.
+     - serious
+     - Referenced starving bias, low-overdrive starving devices.
+     - reach rows band_cold_high and band_hot_low; transmit at both ends.
+   * - E2
+     - -19.51 dBm at ss 1.08 V 85 C.
+     - serious
+     - The branch reference copies the referenced nbias diode.
+     - combiner_ends row output_power_hot_low; transmit at ss 1.08 V 85 C.
+   * - E3
+     - Ring schematic without wire loads; no wake-up at fast.
+     - serious
+     - Wire loads from the extraction, left out for LVS.
+     - schematic.toml row wakeup_schematic at every corner.

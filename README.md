@@ -25,53 +25,62 @@ carrier within 3 us.
 
 The table below gives each figure with its corner, its source and the run
 that made it, as in section 4 of doc/datasheet.rst. The ring is drawn, and
-every bench runs its extracted netlist (capacitance only) with the other
-blocks as schematics with estimated wire loads. Model figures come from the
-loop and spur model, fed by block benches at the same corner and seed.
+every bench of wadil.toml and ring.toml runs its extracted netlist
+(capacitance only) with the other blocks as schematics with estimated wire
+loads; schematic.toml runs the ring's schematic with the wire loads taken
+from that extraction. Model figures come from the loop and spur model, fed by
+block benches at the same corner and seed.
 
 | Figure | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| Wake-up, data low (us) | at most 3 (stretch 1.5) | 0.868 | 1.035 | 0.622 | extracted ring | A |
-| Wake-up, ring.toml row (us) | at most 3, tt | 0.868 |  |  | extracted ring | A |
-| Model against transistors on wake-up (%) | at most 20 | 7.7 | 4.6 | 2.8 | model against extracted ring | A |
-| Carrier error, two leading ones, data rising 3 us after release (ppm) | at most 100 | 57.1 | 72.4 | 46.5 | extracted ring | A |
-| Output power into 50 ohms (dBm) | at least -18 | -14.11 | -17.06 | -14.01 | extracted ring | A |
-| Active supply current, data high (uA) | at most 540, tt | 484.8 | 352.6 | 588.8 | extracted ring | A |
+| Wake-up, data low (us) | at most 3 (stretch 1.5) | 0.829 | 1.257 | 0.671 | extracted ring | A |
+| Wake-up, ring.toml row (us) | at most 3, tt | 0.829 |  |  | extracted ring | A |
+| Wake-up, ring's schematic (us) | at most 3 | 0.787 | 1.004 | 0.601 | ring schematic | A |
+| Model against transistors on wake-up (%) | at most 20 | 0.9 | 2.2 | 4.7 | model against extracted ring | A |
+| Carrier error, two leading ones, data rising 3 us after release (ppm) | at most 100 | 50.4 | 58.8 | 66.7 | extracted ring | A |
+| Output power into 50 ohms (dBm) | at least -18 | -13.38 | -16.53 | -12.31 | extracted ring | A |
+| Output power at 1.08 V and 85 C, carrier on the tank (dBm) | at least -18 (project row) | -15.13 | -17.03 | -14.45 | block bench, extracted ring | A |
+| Active supply current, data high (uA) | at most 540, tt | 528.7 | 392.3 | 669.0 | extracted ring | A |
 | OOK bit errors, 1 1 0 1 at 3 Mb/s | 0, tt | 0 | 0 | 0 | extracted ring | A |
-| Power-down current, reference running with 100 ps edges (uA) | at most 2, fast |  |  | 1.693 | extracted ring | A |
-| Reference spur, +-20.33 MHz, five seeds (dBc) | at least 35 (stretch 45) | 48.2 to 71.0 | 43.2 to 71.0 | 51.8 to 69.1 | model, extracted ring | A |
-| Reference sidebands, +-20.33 MHz, 667 ns window (dBc) | at least 35 (project row) | 65.5 | 69.2 | 54.1 | extracted ring | A |
-| Sidebands at +-40.66 MHz, 667 ns window (dBc) | aim 45, reported | 31.9 | 31.6 | 32.4 | extracted ring | A |
-| Ring-rate spur, +-101.7 MHz, five seeds (dBc) | at least 30, not met at fast | 30.3 to 36.3 | 30.2 to 42.3 | 28.8 to 34.6 | model, extracted ring | A |
-| Ring-rate sidebands, +-101.65 MHz, 667 ns window (dBc) | reported | 66.5 | 54.0 | 65.4 | extracted ring | A |
-| Loop phase margin (deg) | at least 45 | 54.0 | 49.7 | 59.6 | model, extracted ring | A |
-| Loop crossover (MHz) |  | 1.12 | 1.06 | 1.15 | model, extracted ring | A |
-| Pad trough, carrier on (V) | at least 0.3 | 0.528 | 0.588 | 0.639 | extracted ring | A |
-| Cascode drain-source peak (V) | at most 1.5 | 1.129 | 1.004 | 1.068 | extracted ring | A |
+| Power-down current, reference running with 100 ps edges (uA) | at most 2, fast |  |  | 1.805 | extracted ring | A |
+| Reference spur, +-20.33 MHz, five seeds (dBc) | at least 35 (stretch 45) | 48.8 to 81.6 | 51.0 to 73.8 | 47.4 to 72.9 | model, extracted ring | A |
+| Reference sidebands, +-20.33 MHz, 667 ns window (dBc) | at least 35 (project row) | 58.9 | 50.4 | 70.6 | extracted ring | A |
+| Sidebands at +-40.66 MHz, 667 ns window (dBc) | aim 45, reported | 36.0 | 39.3 | 35.7 | extracted ring | A |
+| Ring-rate spur, +-101.7 MHz, five seeds (dBc) | at least 30, not met | 28.0 to 43.5 | 27.6 to 40.7 | 27.7 to 43.6 | model, extracted ring | A |
+| Ring-rate sidebands, +-101.65 MHz, 667 ns window (dBc) | reported | 65.1 | 56.0 | 59.1 | extracted ring | A |
+| Loop phase margin (deg) | at least 45 | 58.5 | 59.0 | 62.0 | model, extracted ring | A |
+| Loop crossover (MHz) |  | 0.99 | 0.81 | 1.07 | model, extracted ring | A |
+| Pad trough, carrier on (V) | at least 0.3 | 0.474 | 0.562 | 0.511 | extracted ring | A |
+| Pad trough at 1.32 V and -20 C (V) | at least 0.3 (project row) | 0.486 | 0.558 | 0.454 | block bench, extracted ring | A |
+| Cascode drain-source peak (V) | at most 1.5 | 1.187 | 1.030 | 1.211 | extracted ring | A |
+| Cascode drain-source peak at 1.32 V and -20 C (V) | at most 1.5 (project row) | 1.334 | 1.288 | 1.335 | block bench, extracted ring | A |
 | Divider count errors | 0 | 0 | 0 | 0 | extracted ring | A |
-| Searched code, pre-run pick | offset 0 or +-1 (project row) | 16, 16 | 2, 2 | 25, 25 | extracted ring | A |
-| Search residual (%) | within +-2.7 | +0.33 | +0.32 | +0.21 | extracted ring | A |
-| Fine reach down / up, vctrl 0.25 to 0.75 vdd (%) | -4 / +4 or wider | -5.25 / +5.56 | -4.24 / +4.33 | -6.31 / +7.55 | extracted ring | A |
-| Kvco (%/V) | within a factor of 1.5 | 35.0 | 33.6 | 38.6 | extracted ring | A |
-| Rising against falling delay (%) | within +-10 | +4.3 | +7.6 | -4.7 | extracted ring | A |
-| Ring current with its bias (uA) |  | 186 | 132 | 238 | extracted ring | A |
-| Largest injection step, five seeds (ps) | at most 10 | 4.34 to 4.92 |  |  | extracted ring | A |
-| Injection lock range, five seeds (ppm) | at least 40 | 87.9 to 99.5 |  |  | extracted ring | A |
-| Branch-pulse spacing spread, five seeds (ps) | at most 3.3, not met | 5.14 to 12.25 |  |  | extracted ring | A |
+| Divider count errors, ring's schematic | 0 | 0 | 0 | 0 | ring schematic | A |
+| Searched code, pre-run pick | offset 0 or +-1 (project row) | 15, 15 | 6, 5 | 17, 17 | extracted ring | A |
+| Search residual (%) | within +-2.7 | -0.13 | -0.84 | +0.55 | extracted ring | A |
+| Fine reach down / up, vctrl 0.25 to 0.75 vdd (%) | -4 / +4 or wider | -7.61 / +6.99 | -4.79 / +4.92 | -10.57 / +9.10 | extracted ring | A |
+| Band margin at 1.32 V and -20 C, code 31 (%) | at least 0 (project row) | 25.8 | 27.5 | 26.1 | extracted ring | A |
+| Band margin at 1.08 V and 85 C, code 0 (%) | at least 0 (project row) | 37.6 | 22.4 | 48.1 | extracted ring | A |
+| Kvco (%/V) | within a factor of 1.5 | 30.3 | 23.9 | 35.4 | extracted ring | A |
+| Rising against falling delay (%) | within +-10 | +1.6 | +3.5 | -7.8 | extracted ring | A |
+| Ring current with its bias (uA) |  | 199 | 161 | 245 | extracted ring | A |
+| Largest injection step, five seeds (ps) | at most 10 | 4.05 to 5.90 |  |  | extracted ring | A |
+| Injection lock range, five seeds (ppm) | at least 40 | 77.5 to 120.2 |  |  | extracted ring | A |
+| Branch-pulse spacing spread, five seeds (ps) | at most 3.3, not met | 6.82 to 10.16 |  |  | extracted ring | A |
 | Band search bench failures, unknown outputs | 0, 0 | 0, 0 |  |  | RTL | A |
 | Routed search core: violations, slack slow, slack fast (ns) | 0, >= 0, >= 0 | 0, 0.397, 0.138 |  |  | stock flow | A |
 
-Run A is the CI run of 2026-12-22 on a clean clone at commit f6e0d1e (`bash
-.ci/run`, 46 minutes on 8 cores). In it ring.toml ended SIGNOFF PASS, and
-wadil.toml ended SIGNOFF OPEN with the ring_spur and ring_spacing rows open
-and every planted fault caught. Every unmet or unbuilt row stands in
-`signoff/pending`, which CI prints. The commits after f6e0d1e changed only
-documents and two measurement refactors that print the same figures.
+Run A is the CI run of 2026-12-24 on a clean clone at commit 0cd832e (`bash
+.ci/run`, 82 minutes on 8 cores). In it ring.toml and schematic.toml ended
+SIGNOFF PASS, and wadil.toml ended SIGNOFF OPEN with the ring_spur and
+ring_spacing rows and the loop_r1_decade fault open and the other three
+planted faults caught. Every unmet or unbuilt row stands in `signoff/pending`,
+which CI prints. The commits after 0cd832e changed only documents.
 
-In run A each whole-circuit transmit run took 1911 to 1979 CPU seconds and
-each search run 1038 to 1199, with eight runs sharing the eight cores. Run
-alone under `signoff sim`, a transmit run took 1475 CPU seconds at tt and
-slow, inside the 30 minutes asked of it. The transmit bench runs gear at
+In run A each whole-circuit transmit run took 1869 to 1896 CPU seconds, the
+extracted-ring transmit of ring.toml 1879, each search run 1491 to 1693 and
+each wake-up run of schematic.toml 1179 to 1355, with the three
+configurations sharing the eight cores. The transmit bench runs gear at
 reltol 1e-3 with a 20 ps step limit and the KLU solver, the search bench the
 same with a 60 ps limit.
 
@@ -95,10 +104,15 @@ The test command, which `.ci/run` calls before the sign-off, is
 make test
 ```
 
-`signoff run signoff/wadil.toml` runs every row at every corner, and
+`signoff run signoff/wadil.toml` runs every row at every corner,
 `signoff run signoff/ring.toml` checks the drawn ring (DRC, LVS, extraction
-and its extracted wake-up row). `python3 scripts/crossings.py DIR` runs the
-block benches at the crossings of the ranges, outside the sign-off.
+and its extracted wake-up row), and `signoff run signoff/schematic.toml` runs
+the wake-up with the ring's schematic at every corner. `python3
+scripts/crossings.py DIR` runs the block benches at the crossings of the
+ranges, and `make transmit_crossings` the whole circuit at the two supply and
+temperature ends that move the ring furthest, both outside the sign-off.
+`python3 scripts/wire_loads.py` prints the ring schematic's wire loads from
+the drawn ring's extraction.
 
 ## 3 Layout of the project
 
@@ -112,7 +126,7 @@ The table below lists where each part lives.
 | rtl/ | Band search, code register and sequencing in SystemVerilog |
 | benches/ | Command benches (transmit, search, powerdown, reach, injection, filter, ring_mismatch, loop, spurs, ring_noise, search_logic, search_flow), the off-chip match, block benches and the logic testbench |
 | wadil/ | Deck assembly, raw-file reader, measurements and the loop and spur model |
-| scripts/ | Synthesis onto the kit's cells, the cell netlist writer, the stock-flow script, the crossing runs and the datasheet plots |
+| scripts/ | Synthesis onto the kit's cells, the cell netlist writer, the stock-flow script, the crossing runs, the ring's wire loads and LVS netlists, and the datasheet plots |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
 | doc/ | Datasheet with its plots, design review and design notes |
 | tests/ | Tests of the measurements, the model and the band search, with their cases and planted faults |
