@@ -188,12 +188,24 @@ def start_lag(time, div, vdd, release, settled_lag):
 # ============================================================================
 # Measurement
 # ============================================================================
+def released(time, data, vdd):
+    """Release time and vctrl there, checked to start from the power-down steady state."""
+    release = measure.crossings(time, data["v(pd)"], vdd / 2, rising=False)[0]
+    at_release = time <= release
+    vctrl = data["v(xtop.vctrl)"][at_release][-1]
+    vpre = data["v(xtop.vpre)"][at_release][-1]
+    if abs(vctrl / vpre - 1) > VPRE_BAND or abs(vpre / (vdd / 2) - 1) > VPRE_BAND:
+        raise measure.MeasurementError(f"vctrl {vctrl:.4f} V and vpre {vpre:.4f} V are not both "
+                                       f"within 1 % of half the supply at release")
+    return release, vctrl
+
+
 def wakeup_only(vdd, folder, code):
     """Release with data low to the end of the wake-up window, and no model."""
     log, data = whole_circuit_run(folder, "transmit", "Wadil wake-up bench", body(vdd, data=False),
                                   control(stop=DATA_START), SAVED, [f"-Pband_search.RESET_CODE={code}"])
     time = data["time"]
-    release = measure.crossings(time, data["v(pd)"], vdd / 2, rising=False)[0]
+    release, _ = released(time, data, vdd)
     wakeup = measure.wakeup_time(time, data["v(xtop.p0)"], release, REF_PERIOD)
     divide_errors = measure.divide_errors(time, data["v(xtop.tap2)"], data["v(xtop.div)"],
                                           release + REF_PERIOD, DATA_START)
@@ -222,14 +234,7 @@ def main():
         loop, _, _ = blocks.result()
     time = data["time"]
 
-    # Start from the power-down steady state
-    release = measure.crossings(time, data["v(pd)"], vdd / 2, rising=False)[0]
-    at_release = time <= release
-    vctrl = data["v(xtop.vctrl)"][at_release][-1]
-    vpre = data["v(xtop.vpre)"][at_release][-1]
-    if abs(vctrl / vpre - 1) > VPRE_BAND or abs(vpre / (vdd / 2) - 1) > VPRE_BAND:
-        raise measure.MeasurementError(f"vctrl {vctrl:.4f} V and vpre {vpre:.4f} V are not both "
-                                       f"within 1 % of half the supply at release")
+    release, vctrl = released(time, data, vdd)
 
     # Wake-up with data low, and the divider's count over the whole run
     awake = time <= DATA_START
