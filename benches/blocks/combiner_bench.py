@@ -30,9 +30,9 @@ OFF_BAND       = 0.01     # and off once it stays below this share
 # waits for ready, so the deck sets vctrl where the ring runs at 101.65 MHz at
 # the picked code: a quadratic through ring runs at three vctrl levels. The
 # combiner's load moves the ring by 0.5 to 1.2 % from the ring-only runs, so a
-# carrier further than CARRIER_RETUNE off 914.85 MHz moves vctrl once more by
-# the quadratic's slope and runs the deck again, and the carrier must then lie
-# within CARRIER_TOLERANCE.
+# carrier further than CARRIER_RETUNE off 914.85 MHz scales the quadratic's
+# target by that ratio, solves it again for vctrl and runs the deck again, and
+# the carrier must then lie within CARRIER_TOLERANCE.
 TUNE_FRACTIONS    = (0.35, 0.65)
 CARRIER_RETUNE    = 0.002
 CARRIER_TOLERANCE = 0.005
