@@ -75,7 +75,10 @@ Run A is the CI run of 2026-12-24 on a clean clone at commit 0cd832e (`bash
 SIGNOFF PASS, and wadil.toml ended SIGNOFF OPEN with the ring_spur and
 ring_spacing rows and the loop_r1_decade fault open and the other three
 planted faults caught. Every unmet or unbuilt row stands in `signoff/pending`,
-which CI prints. The commits after 0cd832e changed only documents.
+which CI prints. The commits after 0cd832e changed documents, one comment, and
+the transmit bench's wake-up mode, which now makes the full run's check of
+the state at release (it holds on run A's three schematic wake-up runs); that
+change has not run in CI.
 
 In run A each whole-circuit transmit run took 1869 to 1896 CPU seconds, the
 extracted-ring transmit of ring.toml 1879, each search run 1491 to 1693 and
