@@ -11,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from benches import logic_supply  # noqa: E402
 from benches import loop as loop_bench  # noqa: E402
 from benches import reach  # noqa: E402
 from wadil import bench, measure, model, rawfile, spice  # noqa: E402
@@ -225,13 +226,17 @@ def main():
         wakeup_only(vdd, folder, code)
         return
 
-    # The model's block runs go alongside the whole-circuit run, one ngspice each
+    # The model's block runs and the band search cells' deck go alongside the
+    # whole-circuit run, one ngspice at a time. The cells' deck runs where the
+    # active-current row is stated, at tt.
     (folder / "model").mkdir(exist_ok=True)
     with ThreadPoolExecutor(max_workers=1) as pool:
         blocks = pool.submit(loop_bench.block_loop, vdd, folder / "model", picked=(code, measured))
+        cells = pool.submit(logic_supply.logic_supply, vdd, folder / "logic") if corner["name"] == "tt" else None
         log, data = whole_circuit_run(folder, "transmit", "Wadil transmit bench", body(vdd), control(),
                                       SAVED, [f"-Pband_search.RESET_CODE={code}"])
         loop, _, _ = blocks.result()
+        logic = cells.result() if cells else None
     time = data["time"]
 
     release, vctrl = released(time, data, vdd)
@@ -272,6 +277,7 @@ def main():
         ("carrier_error_ppm", abs(error)),
         ("pout_dbm", power),
         ("supply_ua", supply),
+        *([*logic.items(), ("supply_with_logic_ua", supply + logic["logic_supply_ua"])] if logic else []),
         ("bit_errors", errors),
         ("ref_sideband_dbc", measure.worse_side_dbc(sidebands[0])),
         ("double_ref_sideband_dbc", measure.worse_side_dbc(sidebands[1])),
