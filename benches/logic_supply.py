@@ -15,8 +15,9 @@
 # supply current, their clock and input pins charged by the glue's drivers
 # included.
 #
-# The cells are the synthesis netlist, which has no clock tree, so the
-# routed block's clock buffers are not counted.
+# The cells are the synthesis netlist, which has no clock tree; the netlist
+# writer puts one buf_8 in place of the gated core clock's tree, and the
+# routed block's buffers on lclk itself are not counted.
 import pathlib
 import subprocess
 import sys

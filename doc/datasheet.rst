@@ -115,6 +115,10 @@ A search request is taken only when search is low for at least 51.2 ns (one
 reference cycle and 2 ns) after pd falls or after its previous high, and then
 high for at least 51.2 ns.
 
+The search logic's clock runs through each search and each count to ready.
+Once ready could rise and no search runs, the clock reaches only the search
+request's synchroniser, and a request starts the rest again.
+
 3.3 Power-down
 --------------
 

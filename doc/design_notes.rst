@@ -913,6 +913,44 @@ a run, 2026-12-22). At tt and fast the offset of one comes from the count's
 own quantization, because code 17 at tt (-1.10 %, 79.1 cycles) and code 26
 at fast (-0.72 %, 79.4 cycles) each counted 80 in a window.
 
+7.10 Logic clock with data high
+-------------------------------
+
+The whole-circuit benches run the band search as RTL through d_cosim, which
+draws no supply current, so the active-current row never counted the logic.
+The glue gated lclk with pd alone, and the 63 flip-flops of the band search
+on the reference clock were clocked whenever the macro was awake. A deck of
+the synthesised cells beside the glue (benches/logic_supply.py: the glue
+driving the cells against a second glue with its logic inputs tied, each on
+its own supply, a release, no search, data high from 3 us after release) gave
+24.43 uA more with data high after the lock count, and 26.38 uA while the
+core counts (tt, 1 ns step limit, 2026-12-24, outside CI, logic and glue as
+at 0cd832e). With run A's 528.7 uA that is 553.1 uA against 540. At a
+0.2 ns step limit the same deck gave 26.06 uA with data high, so the deck's
+figure moves by some 6 % with the step.
+
+The band register now gates the logic clock for the core: a latch open while
+the clock is low and an AND give core_clk, which runs while the core is in
+reset, from a request's start edge, through a search and until the lock count
+is done. The retained code and the core's reset synchroniser take core_clk
+too, so with the count done only the search request's synchroniser and the
+gate see lclk, 14 fF of pins, and its glue driver went from inv_8 to inv_2.
+The synthesised netlist has no clock tree, and the and2_1 alone on 60 clock
+pins stopped the deck with 'timestep too small' at a 1 ns step limit as the
+clock started, so the netlist writer puts one buf_8 in place of that tree.
+The deck then gave 1.82 uA with data high and 28.37 uA while the core counts
+(tt, 1 ns, 2026-12-24, outside CI), and the transmit bench at tt 528.01 uA
+for the whole circuit with the RTL, 529.83 uA with the cells' 1.82 uA added
+(transmit, signoff sim, 2026-12-24). The logic bench checks that no core
+clock edge comes once the latest ready time has passed with no search
+(2125 reference edges checked, no failure; 389 failures with the gate held
+open), and its other cases, the request rule and ready at 58.5 to 60 cycles
+after pd falls among them, gave no failure. The routed block gave no
+violation and slacks of 0.404 ns at slow and 0.140 ns at fast
+(search_flow, 2026-12-24, outside CI), and the power-down current at fast
+1.846 uA against 1.805 uA before (powerdown, signoff sim, 2026-12-24),
+with the gate's latch, AND and buffer now on the always-on supply.
+
 8 Crossings
 ===========
 

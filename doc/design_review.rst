@@ -340,12 +340,12 @@ calculation, and the both-edge ring had its own such review.
      - powerdown.supply_ua at fast, and the ring's start in every transmit
        run.
 
-5 Findings at the supply and temperature ends
-=============================================
+5 Findings after the ring was drawn
+===================================
 
 Whole-circuit runs at the two supply and temperature ends that move the ring
-furthest, and on the ring's schematic, found these cases after the ring was
-drawn.
+furthest and on the ring's schematic, and a deck of the band search cells'
+supply current, found these cases after the ring was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -371,3 +371,10 @@ drawn.
      - serious
      - Wire loads from the extraction, left out for LVS.
      - schematic.toml row wakeup_schematic at every corner.
+   * - E4
+     - 553 uA at tt with data high once the band search cells count; every
+       flip-flop took the clock while awake.
+     - minor
+     - The register gates the core's clock off after the lock count.
+     - transmit row active_current_with_logic; logic bench's stopped-clock
+       check.

@@ -241,6 +241,7 @@ module band_register #(
     input  logic       core_window,
     input  logic       commit,
     input  logic       lock_done,
+    output logic       core_clk,
     output logic       core_reset_n,
     output logic       start,
     output logic [4:0] code,
@@ -263,16 +264,42 @@ module band_register #(
     always_comb awake_n    = rst_n & ~pd;
 
     // ------------------------------------------------------------------------
+    // Logic clock gate
+    // ------------------------------------------------------------------------
+    // The logic clock runs whenever pd is low, but the core needs it only for
+    // a search and for the count to ready after each release or search. Every
+    // flip-flop but the search request's synchroniser takes core_clk, which
+    // runs while the core is held in reset, from the request's start edge,
+    // through a search, and until the lock count is done. Once the count is
+    // done and no search runs, only the synchroniser and this gate see the
+    // clock. The latch is open while ref_clk is low, so the enable settles in
+    // the low half-cycle and the gate passes whole pulses only. lock_done is
+    // taken isolated, as the core's supply is off in power-down, and the
+    // register's own start opens the gate for a request.
+    logic run_core;
+    logic gate_open;
+
+    assign run_core = start | searching | ~(lock_done & core_reset_n);
+
+    always_latch begin
+        if (!ref_clk)
+            gate_open <= run_core;
+    end
+
+    assign core_clk = ref_clk & gate_open;
+
+    // ------------------------------------------------------------------------
     // Core reset
     // ------------------------------------------------------------------------
     // Held through power-down and released on the third logic clock edge after
     // pd falls. The first edge can be the remainder of a reference pulse that
     // is already high when the clock gate opens, so two stages could free the
     // core half a cycle after pd falls. Three give 1.5 to 3 reference cycles,
-    // long after the core's header has restored its supply.
+    // long after the core's header has restored its supply. The clock gate
+    // is open while the core is held in reset, so these edges all pass it.
     logic [2:0] release_sync;
 
-    always_ff @(posedge ref_clk or negedge awake_n) begin
+    always_ff @(posedge core_clk or negedge awake_n) begin
         if (!awake_n)
             release_sync <= 3'b000;
         else
@@ -307,10 +334,11 @@ module band_register #(
     // ------------------------------------------------------------------------
     // Retained code
     // ------------------------------------------------------------------------
+    // A commit comes only during a search, while core_clk runs.
     logic [4:0] retained;
     logic       valid;
 
-    always_ff @(posedge ref_clk or negedge power_on_n) begin
+    always_ff @(posedge core_clk or negedge power_on_n) begin
         if (!power_on_n) begin
             retained <= RESET_CODE;
             valid    <= 1'b0;
@@ -353,6 +381,7 @@ module band_search #(
 );
 
     logic [4:0] trial;
+    logic       core_clk;
     logic       core_reset_n;
     logic       start;
     logic       core_searching;
@@ -362,14 +391,14 @@ module band_search #(
     logic       lock_done;
 
     band_core core (
-        .ref_clk, .ring_clk, .reset_n(core_reset_n), .start, .trial,
+        .ref_clk(core_clk), .ring_clk, .reset_n(core_reset_n), .start, .trial,
         .searching(core_searching), .park(core_park), .window(core_window),
         .commit, .lock_done
     );
 
     band_register #(.RESET_CODE(RESET_CODE)) register (
         .ref_clk, .rst_n, .pd, .search, .trial, .core_searching, .core_park,
-        .core_window, .commit, .lock_done, .core_reset_n, .start, .code,
+        .core_window, .commit, .lock_done, .core_clk, .core_reset_n, .start, .code,
         .ready, .searching, .park, .window
     );
 

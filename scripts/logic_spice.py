@@ -15,6 +15,16 @@ KIT_SPICE = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
 # core and register sit side by side, so a net between them is a short run
 CROSSING_WIRE = "2f"
 
+# The routed block drives each clock through the tree that the flow builds,
+# and the synthesised netlist has none. The gated core clock leaves one
+# and2_1 for 60 clock pins, and with it the cells' supply deck stopped with
+# 'timestep too small' at a 1 ns step limit as the clock started, so one
+# buf_8 stands in for its tree here. lclk comes from the glue's inv_2.
+CLOCK_BUFFERS = {"band_register": ("core_clk", "sg13g2_buf_8")}
+
+# output pins of the kit's cells
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "GCLK"}
+
 
 def kit_pin_orders():
     orders = {}
@@ -53,6 +63,8 @@ def leaf_subckt(name, module, orders):
         return names[bit]
 
     lines = [f".subckt {name}_cells " + " ".join(port_nets(module, net)) + " vdd vss"]
+    clock, buffer = CLOCK_BUFFERS.get(name, (None, None))
+    buffered = False
     for index, (_, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in orders:
@@ -64,10 +76,19 @@ def leaf_subckt(name, module, orders):
             elif pin == "VSS":
                 pins.append("vss")
             elif pin in cell["connections"]:
-                pins.append(net(cell["connections"][pin][0]))
+                label = net(cell["connections"][pin][0])
+                if label == clock and pin in OUTPUT_PINS:
+                    label = f"{clock}_gate"
+                    buffered = True
+                pins.append(label)
             else:
                 pins.append(f"open_{index}_{pin.lower()}")
         lines.append(f"x{index} " + " ".join(pins) + f" {kind}")
+    if clock:
+        if not buffered:
+            raise SystemExit(f"no cell drives {clock} in {name}")
+        pins = {"A": f"{clock}_gate", "X": clock, "VDD": "vdd", "VSS": "vss"}
+        lines.append(f"xbuf_{clock} " + " ".join(pins[pin] for pin in orders[buffer]) + f" {buffer}")
     lines.append(f".ends {name}_cells")
     return lines
 

@@ -88,8 +88,10 @@ xden      den     den_n             vdd vss sg13g2_inv_1
 * synchroniser first stages, which may take it or not, and flip-flops whose
 * reset value is at D.
 xlclk_n   lclk_n  refb pd_n         vdd vss sg13g2_nand2_1
-* lclk reaches the clock pins of 63 flip-flops in the band search cells
-xlclk     lclk    lclk_n            vdd vss sg13g2_inv_8
+* lclk reaches the band search's core clock gate and the three flip-flops of
+* its search request synchroniser, 14 fF of pins beside the wire; the
+* gate drives the other 60 that the reference clocks
+xlclk     lclk    lclk_n            vdd vss sg13g2_inv_2
 
 * the search tap sees the same input inverter as every other ring tap
 xtap_p    tap_b   tap_search vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u

@@ -361,6 +361,26 @@ module search_logic_tb;
         report();
     end
 
+    // The logic clock reaches the core only for a search and for the count to
+    // ready: once the latest ready time has passed with no search running, no
+    // core clock edge may come. A request raises the phase to BUSY first.
+    int stopped_edges = 0;
+
+`ifndef GATES
+    function automatic bit core_should_stop();
+        core_should_stop = phase == QUIET && $realtime >= settle_until
+                           && $realtime > ready_high_from + REF_PERIOD;
+    endfunction
+
+    always @(posedge lclk)
+        if (core_should_stop())
+            stopped_edges++;
+
+    always @(posedge dut.core_clk)
+        if (core_should_stop())
+            monitor_miss("core clock edge with the lock count done and no search");
+`endif
+
     // ========================================================================
     // Unpowered core
     // ========================================================================
@@ -633,6 +653,8 @@ module search_logic_tb;
                 rst_n           = 1'b1;
                 wake_time       = $realtime;
                 release_slack   = TOLERANCE;
+                ready_low_until = wake_time + READY_EARLY * REF_PERIOD - TOLERANCE;
+                ready_high_from = wake_time + READY_LATE * REF_PERIOD + release_slack;
                 enter(QUIET);
             end
             return;
@@ -704,8 +726,9 @@ module search_logic_tb;
         for (int c = 0; c < 32; c++)
             if (answers[c] > 0)
                 covered++;
-        $display("cases: %0d wake-ups, %0d searches, %0d aborts, %0d of 32 codes answered, %0d of %0d short requests taken",
-                 wake_ups, searches, aborts, covered, short_taken, short_tried);
+        $display({"cases: %0d wake-ups, %0d searches, %0d aborts, %0d of 32 codes answered, %0d of %0d short requests taken, ",
+                  "%0d logic clock edges with the core's clock stopped"},
+                 wake_ups, searches, aborts, covered, short_taken, short_tried, stopped_edges);
         $display("wake_ups = %0d", wake_ups);
         $display("pulses_caught = %0d of %0d", pulses_caught, PULSES);
         $display("failures = %0d", failures);
@@ -879,9 +902,11 @@ module search_logic_tb;
         valid    = 1'b0;
         #1;
         settle();
-        rst_n         = 1'b1;
-        wake_time     = $realtime;
-        release_slack = TOLERANCE;
+        rst_n           = 1'b1;
+        wake_time       = $realtime;
+        release_slack   = TOLERANCE;
+        ready_low_until = wake_time + READY_EARLY * REF_PERIOD - TOLERANCE;
+        ready_high_from = wake_time + READY_LATE * REF_PERIOD + release_slack;
         stay_awake(0);
 
         for (int n = 0; n < RESETS; n++) begin

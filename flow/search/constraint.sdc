@@ -22,7 +22,7 @@ set_clock_uncertainty -hold  0.05 [all_clocks]
 # ============================================================================
 set data_inputs [get_ports {pd search rst_n}]
 
-set_driving_cell -lib_cell sg13g2_inv_8  -pin Y    [get_ports ref_clk]
+set_driving_cell -lib_cell sg13g2_inv_2  -pin Y    [get_ports ref_clk]
 set_driving_cell -lib_cell sg13g2_lgcp_1 -pin GCLK [get_ports ring_clk]
 set_driving_cell -lib_cell sg13g2_inv_1  -pin Y    $data_inputs
 set_load 0.01 [all_outputs]
