@@ -181,254 +181,261 @@ the corner's process and the supply and temperature named.
      - at most 3 (stretch 1.5)
      - 0.829
      - 1.257
-     - 0.671
+     - 0.681
      - extracted ring
-     - A
+     - B
    * - Wake-up, ring.toml row (us)
      - at most 3, tt
      - 0.829
      -
      -
      - extracted ring
-     - A
+     - B
    * - Wake-up, ring's schematic (us)
      - at most 3
      - 0.787
      - 1.004
      - 0.601
      - ring schematic
-     - A
+     - B
    * - Model against transistors on wake-up (%)
      - at most 20
      - 0.9
      - 2.2
-     - 4.7
+     - 6.0
      - model against extracted ring
-     - A
+     - B
    * - Carrier error, two leading ones, data rising 3 us after release (ppm)
      - at most 100
-     - 50.4
+     - 50.3
      - 58.8
-     - 66.7
+     - 66.9
      - extracted ring
-     - A
+     - B
    * - Output power into 50 ohms (dBm)
      - at least -18
      - -13.38
      - -16.53
      - -12.31
      - extracted ring
-     - A
+     - B
    * - Output power at 1.08 V and 85 C, carrier on the tank (dBm)
      - at least -18 (project row)
      - -15.13
      - -17.03
      - -14.45
      - block bench, extracted ring
-     - A
-   * - Active supply current, data high (uA)
+     - B
+   * - Active supply current, data high, band search as RTL (uA)
      - at most 540, tt
-     - 528.7
-     - 392.3
-     - 669.0
+     - 528.0
+     - 391.8
+     - 667.7
      - extracted ring
-     - A
+     - B
+   * - Active supply current, data high, band search cells counted (uA)
+     - at most 540, tt (project row)
+     - 529.8
+     -
+     -
+     - extracted ring and cells' deck
+     - B
    * - OOK bit errors, 1 1 0 1 at 3 Mb/s
      - 0, tt
      - 0
      - 0
      - 0
      - extracted ring
-     - A
+     - B
    * - Power-down current, reference running with 100 ps edges (uA)
      - at most 2, fast
      -
      -
-     - 1.805
+     - 1.846
      - extracted ring
-     - A
+     - B
    * - Reference spur, +-20.33 MHz, five seeds (dBc)
      - at least 35 (stretch 45)
      - 48.8 to 81.6
      - 51.0 to 73.8
      - 47.4 to 72.9
      - model, extracted ring
-     - A
+     - B
    * - Reference sidebands, +-20.33 MHz, 667 ns window (dBc)
      - at least 35 (project row)
-     - 58.9
+     - 58.7
      - 50.4
-     - 70.6
+     - 70.3
      - extracted ring
-     - A
+     - B
    * - Sidebands at +-40.66 MHz, 667 ns window (dBc)
      - aim 45, reported
      - 36.0
      - 39.3
      - 35.7
      - extracted ring
-     - A
+     - B
    * - Ring-rate spur, +-101.7 MHz, five seeds (dBc)
      - at least 30, not met
      - 28.0 to 43.5
      - 27.6 to 40.7
      - 27.7 to 43.6
      - model, extracted ring
-     - A
+     - B
    * - Ring-rate sidebands, +-101.65 MHz, 667 ns window (dBc)
      - reported
      - 65.1
      - 56.0
      - 59.1
      - extracted ring
-     - A
+     - B
    * - Loop phase margin (deg)
      - at least 45
      - 58.5
      - 59.0
      - 62.0
      - model, extracted ring
-     - A
+     - B
    * - Loop crossover (MHz)
      -
      - 0.99
      - 0.81
      - 1.07
      - model, extracted ring
-     - A
+     - B
    * - Pad trough, carrier on (V)
      - at least 0.3
      - 0.474
      - 0.562
      - 0.511
      - extracted ring
-     - A
+     - B
    * - Pad trough at 1.32 V and -20 C (V)
      - at least 0.3 (project row)
      - 0.486
      - 0.558
      - 0.454
      - block bench, extracted ring
-     - A
+     - B
    * - Cascode drain-source peak (V)
      - at most 1.5
      - 1.187
      - 1.030
      - 1.211
      - extracted ring
-     - A
+     - B
    * - Cascode drain-source peak at 1.32 V and -20 C (V)
      - at most 1.5 (project row)
      - 1.334
      - 1.288
      - 1.335
      - block bench, extracted ring
-     - A
+     - B
    * - Divider count errors
      - 0
      - 0
      - 0
      - 0
      - extracted ring
-     - A
+     - B
    * - Divider count errors, ring's schematic
      - 0
      - 0
      - 0
      - 0
      - ring schematic
-     - A
+     - B
    * - Searched code, pre-run pick
      - offset 0 or +-1 (project row)
      - 15, 15
      - 6, 5
      - 17, 17
      - extracted ring
-     - A
+     - B
    * - Search residual (%)
      - within +-2.7
      - -0.13
      - -0.84
      - +0.55
      - extracted ring
-     - A
+     - B
    * - Fine reach down / up, vctrl 0.25 to 0.75 vdd (%)
      - -4 / +4 or wider
      - -7.61 / +6.99
      - -4.79 / +4.92
      - -10.57 / +9.10
      - extracted ring
-     - A
+     - B
    * - Band margin at 1.32 V and -20 C, code 31 (%)
      - at least 0 (project row)
      - 25.8
      - 27.5
      - 26.1
      - extracted ring
-     - A
+     - B
    * - Band margin at 1.08 V and 85 C, code 0 (%)
      - at least 0 (project row)
      - 37.6
      - 22.4
      - 48.1
      - extracted ring
-     - A
+     - B
    * - Kvco (%/V)
      - within a factor of 1.5
      - 30.3
      - 23.9
      - 35.4
      - extracted ring
-     - A
+     - B
    * - Rising against falling delay (%)
      - within +-10
      - +1.6
      - +3.5
      - -7.8
      - extracted ring
-     - A
+     - B
    * - Ring current with its bias (uA)
      -
      - 199
      - 161
      - 245
      - extracted ring
-     - A
+     - B
    * - Largest injection step, five seeds (ps)
      - at most 10
      - 4.05 to 5.90
      -
      -
      - extracted ring
-     - A
+     - B
    * - Injection lock range, five seeds (ppm)
      - at least 40
      - 77.5 to 120.2
      -
      -
      - extracted ring
-     - A
+     - B
    * - Branch-pulse spacing spread, five seeds (ps)
      - at most 3.3, not met
      - 6.82 to 10.16
      -
      -
      - extracted ring
-     - A
+     - B
    * - Band search bench failures, unknown outputs
      - 0, 0
      - 0, 0
      -
      -
      - RTL
-     - A
+     - B
    * - Routed search core: violations, slack slow, slack fast (ns)
      - 0, >= 0, >= 0
-     - 0, 0.397, 0.138
+     - 0, 0.404, 0.140
      -
      -
      - stock flow
-     - A
+     - B
 
 The runs are the following.
 
@@ -437,12 +444,14 @@ The runs are the following.
 
    * - Run
      - What was run
-   * - A
-     - CI run of 2026-12-24 on a clean clone at commit 0cd832e (bash
+   * - B
+     - CI run of 2026-12-24 on a clean clone at commit 76c4da2 (bash
        .ci/run, 82 minutes on 8 cores). ring.toml and schematic.toml
        ended SIGNOFF PASS, and wadil.toml ended SIGNOFF OPEN with the
        ring_spur and ring_spacing rows and the loop_r1_decade fault open and
-       the other three planted faults caught.
+       the other three planted faults caught. The band search cells' current
+       comes from their deck at tt beside the glue (benches/logic_supply.py),
+       added by the transmit bench.
    * - E
      - ring_noise bench at tt, single run of 2026-12-23 outside CI, with
        the present extracted ring in the loop model (table below)
@@ -567,14 +576,14 @@ search is needed after a larger change of supply, and a code found at
    Figure 2. Wake-up at tt with data low. The ring period averaged over one
    reference cycle is shown against the 0.05 % band, and vctrl below it,
    against the time from release (scripts/plot_datasheet.py wakeup on
-   run A).
+   run B).
 
 .. figure:: spectrum_tt.png
    :width: 100 %
 
    Figure 3. Carrier spectrum at tt over the two leading ones, in the
    transmit bench's 667 ns window with Blackman-Harris weighting
-   (scripts/plot_datasheet.py spectrum on run A).
+   (scripts/plot_datasheet.py spectrum on run B).
 
 .. figure:: ring_tuning.png
    :width: 100 %

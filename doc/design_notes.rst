@@ -66,8 +66,11 @@ three wake-up runs of schematic.toml 1179 to 1355 s, and the whole CI
 82 minutes on 8 cores, over the 50 minutes it took before: the three
 schematic wake-up runs add about 3900 s of CPU, the faults check runs the
 power-down and loop benches again, and the eight cores carry some 28000 s of
-CPU in all. Shortening it (fewer whole-circuit runs, or wake-up runs that
-stop at lock) is not done.
+CPU in all. In the CI run at 76c4da2, with the band search cells' deck of
+about 16 CPU minutes beside the tt transmit run, the transmit runs took 2362
+to 2413 s, the extracted-ring transmit 2383 s, the search runs 1101 to
+1235 s and the whole CI again 82 minutes. Shortening it (fewer whole-circuit
+runs, or wake-up runs that stop at lock) is not done.
 
 1.4 reltol of the power-up run
 ------------------------------
@@ -922,34 +925,37 @@ The glue gated lclk with pd alone, and the 63 flip-flops of the band search
 on the reference clock were clocked whenever the macro was awake. A deck of
 the synthesised cells beside the glue (benches/logic_supply.py: the glue
 driving the cells against a second glue with its logic inputs tied, each on
-its own supply, a release, no search, data high from 3 us after release) gave
-24.43 uA more with data high after the lock count, and 26.38 uA while the
-core counts (tt, 1 ns step limit, 2026-12-24, outside CI, logic and glue as
-at 0cd832e). With run A's 528.7 uA that is 553.1 uA against 540. At a
-0.2 ns step limit the same deck gave 26.06 uA with data high, so the deck's
-figure moves by some 6 % with the step.
+its own supply, a release, no search, data high from 3 us after release)
+gave 24.43 uA more with data high after the lock count, and 26.38 uA while
+the core counts (tt, 1 ns step limit, 2026-12-24, outside CI, logic and glue
+as at 0cd832e). With the 528.7 uA of the CI run at 0cd832e that is 553.1 uA
+against 540. At a 0.2 ns step limit the same deck gave 26.06 uA with data
+high, so the deck's figure moves by some 6 % with the step.
 
 The band register now gates the logic clock for the core: a latch open while
 the clock is low and an AND give core_clk, which runs while the core is in
-reset, from a request's start edge, through a search and until the lock count
-is done. The retained code and the core's reset synchroniser take core_clk
-too, so with the count done only the search request's synchroniser and the
-gate see lclk, 14 fF of pins, and its glue driver went from inv_8 to inv_2.
-The synthesised netlist has no clock tree, and the and2_1 alone on 60 clock
-pins stopped the deck with 'timestep too small' at a 1 ns step limit as the
-clock started, so the netlist writer puts one buf_8 in place of that tree.
-The deck then gave 1.82 uA with data high and 28.37 uA while the core counts
-(tt, 1 ns, 2026-12-24, outside CI), and the transmit bench at tt 528.01 uA
-for the whole circuit with the RTL, 529.83 uA with the cells' 1.82 uA added
-(transmit, signoff sim, 2026-12-24). The logic bench checks that no core
-clock edge comes once the latest ready time has passed with no search
-(2125 reference edges checked, no failure; 389 failures with the gate held
-open), and its other cases, the request rule and ready at 58.5 to 60 cycles
-after pd falls among them, gave no failure. The routed block gave no
-violation and slacks of 0.404 ns at slow and 0.140 ns at fast
-(search_flow, 2026-12-24, outside CI), and the power-down current at fast
-1.846 uA against 1.805 uA before (powerdown, signoff sim, 2026-12-24),
-with the gate's latch, AND and buffer now on the always-on supply.
+reset, from a request's start edge, through a search and until the lock
+count is done. The retained code and the core's reset synchroniser take
+core_clk too, so with the count done only the search request's synchroniser
+and the gate see lclk, 14 fF of pins, and its glue driver went from inv_8 to
+inv_2. The synthesised netlist has no clock tree, and the and2_1 alone on 60
+clock pins stopped the deck with 'timestep too small' at a 1 ns step limit
+as the clock started, so the netlist writer puts one buf_8 in place of that
+tree. The deck then gave 1.82 uA with data high and 28.37 uA while the core
+counts (tt, 1 ns, 2026-12-24, outside CI; 1.81 and 29.96 uA at a 0.2 ns step
+limit), and the transmit bench at tt 528.01 uA for the whole circuit with
+the RTL, 529.83 uA with the cells' 1.82 uA added (transmit, signoff sim,
+2026-12-24). The CI run at 76c4da2 gave the same 529.83 uA for the row, with
+the transmit runs at 2362 to 2413 CPU s and the cells' deck beside the tt
+run. The logic bench checks that no core clock edge comes once the latest
+ready time has passed with no search (2125 reference edges checked, no
+failure; 389 failures with the gate held open), and its other cases, the
+request rule and ready at 58.5 to 60 cycles after pd falls among them, gave
+no failure. The routed block gave no violation and slacks of 0.404 ns at
+slow and 0.140 ns at fast (search_flow, 2026-12-24, outside CI), and the
+power-down current at fast 1.846 uA against 1.805 uA before (powerdown,
+signoff sim, 2026-12-24), with the gate's latch, AND and buffer now on the
+always-on supply.
 
 8 Crossings
 ===========
@@ -1154,7 +1160,7 @@ rather than the supply. Code 31 with the fine reach down now lies 25.8,
 27.5 and 26.1 % below the target at 1.32 V and -20 C, and code 0 with the
 reach up 37.6, 22.4 and 48.1 % above it at 1.08 V and 85 C, at tt, slow and
 fast, and the fine reach at vpre is -7.61 / +6.99, -4.79 / +4.92 and
--10.57 / +9.10 % (reach, CI run A of the datasheet). At the searched code
+-10.57 / +9.10 % (reach, CI run at 0cd832e). At the searched code
 the ring now moves by +0.41, +1.54 and -0.19 % per 10 mV and by +0.16, +0.04
 and +0.08 % per 10 C at tt, slow and fast (datasheet section 5.3): at slow,
 1.08 V leaves the switches little headroom, and the delay still follows the
@@ -1245,8 +1251,8 @@ gain). None but the first was kept.
 -----------------------------------------------------------
 
 With the referenced bias the ring-rate spur fell to 28.0 to 43.5 dBc at tt,
-27.6 to 40.7 at slow and 27.7 to 43.6 at fast over five seeds (spurs, CI run A
-of the datasheet), so tt and slow, which met the 30 dBc row before (30.3 and
+27.6 to 40.7 at slow and 27.7 to 43.6 at fast over five seeds (spurs, CI run at
+0cd832e), so tt and slow, which met the 30 dBc row before (30.3 and
 30.2 dBc at worst), now miss it too, and the branch-pulse spacing spread at tt
 is 6.82 to 10.16 ps against 5.14 to 12.25 ps before. The starving devices now
 run at twice their width and the same length, so at a lower overdrive. The kit
@@ -1298,7 +1304,7 @@ layout lacks, so make layout writes copies of the two schematics without the
 wire loads (scripts/lvs_netlist.py) into build/lvs, which ring.toml compares
 with the layout. On the ring's schematic the whole circuit now wakes in
 0.787, 1.004 and 0.601 us at tt, slow and fast with no divide error, against
-0.829, 1.257 and 0.671 us on the extracted ring (CI run A of the datasheet).
+0.829, 1.257 and 0.671 us on the extracted ring (CI run at 0cd832e).
 
 11.7 Phase noise of the referenced bias
 ---------------------------------------
