@@ -24,23 +24,16 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from benches.timeline import (CARRIER_FIRST, CARRIER_LAST, DATA_START, REF_PERIOD, RELEASE,  # noqa: E402
+                              RESET_HIGH, RESET_LOW, pwl)
 from wadil import bench, measure, rawfile, spice  # noqa: E402
 
 # ============================================================================
-# Timeline, as the transmit bench's
+# Timeline
 # ============================================================================
-REF_FREQUENCY = 20.33e6
-REF_PERIOD    = 1 / REF_FREQUENCY
-BIT_TIME      = 1 / 3e6
-RESET_LOW     = 5e-9
-RESET_HIGH    = 50e-9
-RELEASE       = 200e-9
-DATA_START    = RELEASE + 3e-6
-PIN_EDGE      = 200e-12
-
-# the transmit bench's supply window: the two leading ones
-FIRST         = DATA_START + 20e-9
-LAST          = DATA_START + 2 * BIT_TIME - 5e-9
+# the transmit bench's pins and its supply window over the two leading ones
+FIRST         = CARRIER_FIRST
+LAST          = CARRIER_LAST
 STOP          = LAST + 5e-9
 
 # the count to ready after release, for the figure while the core runs
@@ -54,15 +47,6 @@ LOGIC_CELLS   = "build/logic/band_search_cells.sp"
 RESET_CODE    = 16
 
 SAVED = ["i(vsup_cells)", "i(vsup_bare)", "v(xlogic.lock_done)", "v(lclk_c)", "v(pd_c)"]
-
-
-def pin(points, vdd, start):
-    text = [f"0 {start * vdd}"]
-    level = start
-    for time, new in points:
-        text += [f"{time:.7e} {level * vdd}", f"{time + PIN_EDGE:.7e} {new * vdd}"]
-        level = new
-    return "pwl(" + " ".join(text) + ")"
 
 
 def glue_instance(side, supply, logic_ports):
@@ -98,9 +82,9 @@ def body(vdd):
 vsup_cells vdd_c    0 {vdd}
 vsup_bare  vdd_bare 0 {vdd}
 vref       ref_src  0 pulse(0 {vdd} 10n 100p 100p {half - 100e-12:.5e} {REF_PERIOD:.5e})
-vdata      data_src 0 {pin([(DATA_START, 1)], vdd, start=0)}
-vpd        pd_src   0 {pin([(RELEASE, 0)], vdd, start=1)}
-vrst       rst_src  0 {pin([(RESET_LOW, 0), (RESET_HIGH, 1)], vdd, start=1)}
+vdata      data_src 0 {pwl([(DATA_START, 1)], vdd, start=0)}
+vpd        pd_src   0 {pwl([(RELEASE, 0)], vdd, start=1)}
+vrst       rst_src  0 {pwl([(RESET_LOW, 0), (RESET_HIGH, 1)], vdd, start=1)}
 {pins_text}
 
 * ============================================================================

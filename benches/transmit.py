@@ -14,27 +14,21 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import logic_supply  # noqa: E402
 from benches import loop as loop_bench  # noqa: E402
 from benches import reach  # noqa: E402
+from benches.timeline import (BIT_TIME, CARRIER_FIRST, CARRIER_LAST, DATA_START, REF_FREQUENCY,  # noqa: E402
+                              REF_PERIOD, RELEASE, RESET_HIGH, RESET_LOW, pwl)
 from wadil import bench, measure, model, rawfile, spice  # noqa: E402
 
 # ============================================================================
 # Timeline
 # ============================================================================
-REF_FREQUENCY = 20.33e6
-REF_PERIOD    = 1 / REF_FREQUENCY
-BIT_TIME      = 1 / 3e6
 PATTERN       = [1, 1, 0, 1]
 OFFSETS       = [20.33e6, 40.66e6, 101.65e6]
 
 REF_FIRST     = 10e-9 + 50e-12                 # first rising reference crossing
 
-RESET_LOW     = 5e-9
-RESET_HIGH    = 50e-9
-RELEASE       = 200e-9
-DATA_START    = RELEASE + 3e-6
 # the last bit is decided over its middle half, so the run ends there
 STOP          = DATA_START + (len(PATTERN) - 0.25) * BIT_TIME + 5e-9
 
-PIN_EDGE      = 200e-12
 VPRE_BAND     = 0.01
 
 # Step control. Gear at reltol 1e-3 with a 20 ps limit holds the ring period
@@ -55,17 +49,6 @@ PRECHARGED    = ["xtop.vctrl", "xtop.vpre", "xtop.xloop.r1in", "xtop.xloop.node1
 
 SAVED = ["v(load)", "v(rf)", "v(xtop.xcomb.tail)", "i(vsupply)", "v(pd)", "v(xtop.p0)",
          "v(xtop.tap2)", "v(xtop.div)", "v(xtop.vctrl)", "v(xtop.vpre)", "v(xtop.inj)"]
-
-
-def pwl(points, vdd, start=0):
-    """Piecewise-linear pin drive from (time, level) steps with real edges."""
-    text = [f"0 {start * vdd}"]
-    level = start
-    for time, new in points:
-        text.append(f"{time:.7e} {level * vdd}")
-        text.append(f"{time + PIN_EDGE:.7e} {new * vdd}")
-        level = new
-    return "pwl(" + " ".join(text) + ")"
 
 
 def data_steps(start=DATA_START):
@@ -248,8 +231,7 @@ def main():
                                           release + REF_PERIOD, STOP)
 
     # Carrier over the two leading ones, a 667 ns window
-    first = DATA_START + 20e-9
-    last = DATA_START + 2 * BIT_TIME - 5e-9
+    first, last = CARRIER_FIRST, CARRIER_LAST
     frequency = measure.carrier_frequency(time, data["v(load)"], first, last, REF_PERIOD)
     error = measure.carrier_error_ppm(frequency, REF_FREQUENCY)
     power = measure.output_power_dbm(time, data["v(load)"], first, last)
