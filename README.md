@@ -129,7 +129,7 @@ The table below lists where each part lives.
 | layout/ | Magic script that draws the ring (make layout) |
 | flow/ | Settings and constraints of the band search for the kit's stock OpenROAD flow (make search_flow) |
 | rtl/ | Band search, code register and sequencing in SystemVerilog |
-| benches/ | Command benches (transmit, search, powerdown, reach, injection, filter, ring_mismatch, loop, spurs, ring_noise, search_logic, search_flow), the off-chip match, block benches and the logic testbench |
+| benches/ | Command benches (transmit, search, powerdown, reach, injection, filter, ring_mismatch, loop, spurs, ring_noise, search_logic, search_flow), the band search cells' supply deck that the transmit bench runs, the shared pin timeline, the off-chip match, block benches and the logic testbench |
 | wadil/ | Deck assembly, raw-file reader, measurements and the loop and spur model |
 | scripts/ | Synthesis onto the kit's cells, the cell netlist writer, the stock-flow script, the crossing runs, the ring's wire loads and LVS netlists, and the datasheet plots |
 | signoff/ | Sign-off configurations, the locked limits and the pending list |
