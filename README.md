@@ -79,8 +79,10 @@ planted faults caught. Every unmet or unbuilt row stands in `signoff/pending`,
 which CI prints. The whole-circuit benches run the band search as RTL, which
 draws no current, so the transmit bench at tt adds the current that the
 synthesised band search cells draw beside the glue with data high
-(benches/logic_supply.py, 1.82 uA in run B). The commits after 76c4da2
-change only documents and plots.
+(benches/logic_supply.py, 1.82 uA in run B). After 76c4da2 the documents
+and plots changed, and the transmit bench and the cells' deck took their pin
+timeline from one shared file, with deck texts identical to those of run B;
+that change has not run in CI.
 
 In run B each whole-circuit transmit run took 2362 to 2413 CPU seconds, the
 extracted-ring transmit of ring.toml 2383, each search run 1101 to 1235 and
